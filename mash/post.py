@@ -1,0 +1,133 @@
+# =============================================================================
+# post.py   Figures of the whole-circuit and sampling benches
+# =============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import combine, noise, power, residue, spectrum, startup, waves
+
+PERIOD = 1 / 512e3
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def bits_at(table, names, instants, vdd):
+    """Logic levels of the named nodes at the instants; a level between 30% and 70% of vdd is an error."""
+    columns = [waves.sample(table["time"], waves.column(table, name), instants) for name in names]
+    volts = np.stack(columns, axis=1)
+    if np.any((volts > 0.3 * vdd) & (volts < 0.7 * vdd)):
+        raise MeasureError(f"a code among {', '.join(names)} is between logic levels when sampled")
+    return (volts > 0.5 * vdd).astype(int)
+
+
+def edges(table, name, vdd, rising):
+    found = waves.crossings(table["time"], waves.column(table, name), vdd / 2, rising)
+    if found.size < 2:
+        raise MeasureError(f"{name} has fewer than two edges")
+    return found
+
+
+def pick(instants, discard, count):
+    if instants.size < discard + count:
+        raise MeasureError(f"the record holds {instants.size} cycles, fewer than {discard} + {count}")
+    return instants[discard:discard + count]
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+def sampling(folder, options):
+    table = waves.read(folder / "sampling.dat")
+    falls = pick(edges(table, "ph1", options.vdd, rising=False), options.discard, options.samples)
+    held = waves.sample(table["time"], waves.column(table, "held"), falls + options.hold_delay)
+    emit("held_sndr_db", spectrum.sndr_db(held, options.tone_bin, options.samples // 2))
+    emit("held_amplitude_v", np.sqrt(2) * np.std(held))
+
+
+def conv(folder, options):
+    table = waves.read(folder / "conv.dat")
+    decisions = pick(edges(table, "lat", options.vdd, rising=True), options.discard, options.samples + 2)
+    instants = decisions + PERIOD / 4
+    stage1 = combine.stage1_level(bits_at(table, ["d1", "d2", "d3"], instants, options.vdd))
+    stage2 = combine.stage2_level(bits_at(table, [f"t{k}" for k in range(1, 8)], instants, options.vdd))
+    output = combine.combine(stage1, stage2)
+    band = options.samples // (2 * 32)
+    emit("sndr_db", spectrum.sndr_db(output, options.tone_bin, band, signal_bins=1))
+    emit("stage1_sndr_db", spectrum.sndr_db(stage1[2:], options.tone_bin, band, signal_bins=1))
+    emit("cycles", decisions.size)
+
+
+def mod(folder, options):
+    table = waves.read(folder / "mod.dat")
+    time = table["time"]
+    falls = pick(edges(table, "ph1e", options.vdd, rising=False), options.discard, options.cycles)
+    ends = waves.crossings(time, waves.column(table, "ph2"), options.vdd / 2, rising=False)
+    ends = np.array([ends[ends > fall][0] if np.any(ends > fall) else np.nan for fall in falls])
+    if np.isnan(ends).any():
+        raise MeasureError("a scored cycle has no end of ph2")
+    level = combine.stage1_level(bits_at(table, ["d1", "d2", "d3"], (falls + ends) / 2, options.vdd))
+    columns = {name: waves.column(table, name) for name in ("held", "vref", "x1", "x2")}
+    held = waves.sample(time, columns["held"], falls)
+    reference = waves.sample(time, columns["vref"], ends)
+    x1 = waves.sample(time, columns["x1"], falls)
+    x2 = waves.sample(time, columns["x2"], falls)
+    error, offset = residue.residue_error(held, level, reference, x1, x2)
+    emit("residue_error_pct", error)
+    emit("residue_offset_uv", offset * 1e6)
+    emit("x2_rms_mv", 1e3 * np.sqrt(np.mean(x2 ** 2)))
+    sources = {name: (waves.column(table, f"v_{name}"), waves.column(table, f"i_{name}")) for name in options.sources}
+    drawn = power.mean_power(time, sources, falls[0], falls[-1])
+    emit("power_uw", 1e6 * (drawn + options.vdd * options.bias_ua * 1e-6))
+
+
+def startup_bench(folder, options):
+    table = waves.read(folder / "startup.dat")
+    time = table["time"]
+    settled = startup.settle_time(time, [waves.column(table, "cm1"), waves.column(table, "cm2")], options.vcm, options.band)
+    emit("settle_us", 1e6 * settled)
+
+
+BENCHES = {"sampling": sampling, "conv": conv, "mod": mod, "startup": startup_bench}
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m mash.post")
+    top.add_argument("bench", choices=sorted(BENCHES))
+    top.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    top.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    top.add_argument("--discard", type=int, default=0)
+    top.add_argument("--samples", type=int, default=1024)
+    top.add_argument("--cycles", type=int, default=144)
+    top.add_argument("--tone-bin", type=int, default=3)
+    top.add_argument("--hold-delay", type=float, default=2e-9)
+    top.add_argument("--bias-ua", type=float, default=5.0)
+    top.add_argument("--sources", nargs="+", default=["vdd", "vrefp", "vrefn", "vcm", "vcmi"])
+    top.add_argument("--vcm", type=float, default=0.9)
+    top.add_argument("--band", type=float, default=0.05)
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    try:
+        BENCHES[options.bench](Path(options.folder), options)
+    except (MeasureError, waves.WaveError, ValueError) as error:
+        print(f"Error: {options.bench}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
