@@ -5,6 +5,11 @@
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+OSR = 32
+LOW_HZ = 20.0
+BAND_HZ = 8e3
+CS2_OVER_CS1 = 0.25
+C1 = 0.5
 
 
 def kelvin(celsius):
@@ -62,3 +67,16 @@ def total(terms):
     if values.size == 0 or np.any(values < 0) or not np.all(np.isfinite(values)):
         raise ValueError("terms must be finite and not negative")
     return float(np.sqrt(np.sum(values ** 2)))
+
+
+def stage2_inband(cs2, celsius):
+    """Estimate of integrator 2's kT/C noise at the stage-1 input.
+
+    Noise added at integrator 2's input reaches the output through (1 - z^-1)/c1.
+    Both phases sample on Cs2 differentially, and the OTA is counted as much
+    again, so the sampled variance is 2 * 2 * 2kT/Cs2.
+    """
+    if cs2 <= 0:
+        raise ValueError("Cs2 must be positive")
+    sampled = np.sqrt(8 * BOLTZMANN * kelvin(celsius) / cs2) / C1
+    return first_order_shaped(sampled, OSR)

@@ -99,7 +99,34 @@ def startup_bench(folder, options):
     emit("settle_us", 1e6 * settled)
 
 
-BENCHES = {"sampling": sampling, "conv": conv, "mod": mod, "startup": startup_bench}
+def noise_bench(folder, options):
+    """Input-referred in-band noise estimate of the modulator, each term printed in uV."""
+    spectrum_table = waves.read(folder / "noise.dat", scale="frequency")
+    capacitance = waves.read(folder / "capacitance.dat", scale="frequency")
+    frequency = spectrum_table["frequency"]
+    density, gain = waves.column(spectrum_table, "density"), waves.column(spectrum_table, "gain")
+    sampling_cap = float(np.interp(1e6, capacitance["frequency"], waves.column(capacitance, "sampling_cap")))
+    midband = float(np.interp(options.midband_hz, frequency, gain))
+    below = np.nonzero((frequency > options.midband_hz) & (gain < midband / np.sqrt(2)))[0]
+    if below.size == 0:
+        raise MeasureError("the network gain never falls 3 dB below its mid-band value")
+    bandwidth = float(frequency[below[0]])
+    ceiling = min(10 * bandwidth, frequency[-1])
+    terms = {
+        "ktc_uv": noise.ktc_inband(sampling_cap, options.temp, noise.OSR),
+        "ph2_uv": noise.sampled_inband(noise.integrate(frequency, density, noise.BAND_HZ, ceiling), midband, noise.OSR),
+        "flicker_uv": noise.integrate(frequency, density / gain, noise.LOW_HZ, noise.BAND_HZ),
+        "stage2_uv": noise.stage2_inband(sampling_cap * noise.CS2_OVER_CS1, options.temp),
+    }
+    for name, value in terms.items():
+        emit(name, 1e6 * value)
+    emit("ktc_hand_uv", 1e6 * noise.ktc_inband(1e-12, options.temp, noise.OSR))
+    emit("sampling_cap_pf", 1e12 * sampling_cap)
+    emit("bandwidth_mhz", bandwidth / 1e6)
+    emit("vin_uvrms", 1e6 * noise.total(terms.values()))
+
+
+BENCHES = {"noise": noise_bench, "sampling": sampling, "conv": conv, "mod": mod, "startup": startup_bench}
 
 
 def parser():
@@ -116,6 +143,8 @@ def parser():
     top.add_argument("--sources", nargs="+", default=["vdd", "vrefp", "vrefn", "vcm", "vcmi"])
     top.add_argument("--vcm", type=float, default=0.9)
     top.add_argument("--band", type=float, default=0.05)
+    top.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
+    top.add_argument("--midband-hz", type=float, default=10e3)
     return top
 
 

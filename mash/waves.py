@@ -9,7 +9,7 @@ class WaveError(ValueError):
     pass
 
 
-def read(path):
+def read(path, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
     try:
         with open(path) as handle:
@@ -17,8 +17,8 @@ def read(path):
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error}") from None
-    if not names or names[0] != "time":
-        raise WaveError(f"{path}: the first column must be time")
+    if not names or names[0] != scale:
+        raise WaveError(f"{path}: the first column must be {scale}")
     if not rows:
         raise WaveError(f"{path}: no data rows")
     try:
@@ -30,7 +30,7 @@ def read(path):
     if not np.all(np.isfinite(table)):
         raise WaveError(f"{path}: the data holds nan or inf")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise WaveError(f"{path}: time goes backwards")
+        raise WaveError(f"{path}: {scale} goes backwards")
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 
