@@ -224,19 +224,20 @@ alter @vbp[acmag]   = 0.5
 alter @vbn[acmag]   = 0.5
 alter @vbn[acphase] = 180
 alter @vcs[acmag]   = 1
+save all
 ac dec 20 10 100meg
 set gainplot = $curplot
 let gain = mag(v(outp) - v(outn))
 let sampling_cap = mag(i(vcs))/(2*pi*frequency)
-wrdata capacitance.dat sampling_cap
 alter @vcs[acmag]   = 0
 noise v(outp,outn) vbp dec 20 10 100meg
-setplot noise1
+setplot previous
 let density = onoise_spectrum
 let gain = {$gainplot}.gain
+let sampling_cap = real({$gainplot}.sampling_cap)
 set wr_singlescale
 set wr_vecnames
-wrdata noise.dat density gain
+wrdata noise.dat density gain sampling_cap
 let cm_hold_error_mv = {$held2}.err
 let tail_vds_v = {$held2}.tail_vds
 print cm_hold_error_mv tail_vds_v

@@ -100,16 +100,20 @@ def startup_bench(folder, options):
 
 
 def noise_bench(folder, options):
-    """Input-referred in-band noise estimate of the modulator, each term printed in uV."""
+    """Input-referred in-band noise estimate of the modulator, each term printed in uV.
+
+    The loop bandwidth is read where the output noise density of the ph2 network
+    falls 3 dB below its plateau, and the sampled term is integrated to ten times it.
+    """
     spectrum_table = waves.read(folder / "noise.dat", scale="frequency")
-    capacitance = waves.read(folder / "capacitance.dat", scale="frequency")
     frequency = spectrum_table["frequency"]
     density, gain = waves.column(spectrum_table, "density"), waves.column(spectrum_table, "gain")
-    sampling_cap = float(np.interp(1e6, capacitance["frequency"], waves.column(capacitance, "sampling_cap")))
+    sampling_cap = float(np.interp(1e6, frequency, waves.column(spectrum_table, "sampling_cap")))
     midband = float(np.interp(options.midband_hz, frequency, gain))
-    below = np.nonzero((frequency > options.midband_hz) & (gain < midband / np.sqrt(2)))[0]
+    plateau = float(np.interp(options.plateau_hz, frequency, density))
+    below = np.nonzero((frequency > options.plateau_hz) & (density < plateau / np.sqrt(2)))[0]
     if below.size == 0:
-        raise MeasureError("the network gain never falls 3 dB below its mid-band value")
+        raise MeasureError("the output noise density never falls 3 dB below its plateau")
     bandwidth = float(frequency[below[0]])
     ceiling = min(10 * bandwidth, frequency[-1])
     terms = {
@@ -145,6 +149,7 @@ def parser():
     top.add_argument("--band", type=float, default=0.05)
     top.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     top.add_argument("--midband-hz", type=float, default=10e3)
+    top.add_argument("--plateau-hz", type=float, default=100e3)
     return top
 
 

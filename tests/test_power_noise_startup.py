@@ -79,3 +79,10 @@ def test_bad_startup_input_fails():
         startup.settle_time(time, [np.ones(10)], 0.9, 0.05)
     with pytest.raises(ValueError):
         startup.settle_time(time, [], 0.9, 0.05)
+
+
+def test_stage2_term_hand_value():
+    celsius, cs2 = 85, 250e-15
+    sampled = np.sqrt(8 * noise.BOLTZMANN * (celsius + 273.15) / cs2) / 0.5
+    assert noise.stage2_inband(cs2, celsius) == pytest.approx(sampled * np.sqrt(np.pi ** 2 / (3 * 32 ** 3)))
+    assert noise.stage2_inband(cs2 / 4, celsius) == pytest.approx(2 * noise.stage2_inband(cs2, celsius))

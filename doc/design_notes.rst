@@ -1,0 +1,98 @@
+.. ============================================================================
+.. design_notes.rst   Design failures met, with cause and fix
+.. ============================================================================
+
+=================================
+MASH 2-0 Modulator: Design Notes
+=================================
+
+Each failure below was met in simulation of the schematic while the blocks were
+designed. The cause and the fix are given for each.
+
+1. OTA
+======
+
+1.1 Flicker over budget
+-----------------------
+
+Standard-threshold folding sinks with more transconductance than the input pair gave
+18.5 uV of in-band flicker noise. LVT sinks in strong inversion at a lower gm, with LVT
+top sources, brought it to 7.6 uV (``.noise`` of OTA 1 at tt and 27 C).
+
+1.2 Low gain from self-biased cascodes
+--------------------------------------
+
+A self-biased cascode pushed the sinks and top sources into triode, and the loaded
+gain was 55 to 60 dB. Separate long cascode-bias diodes of small W/L fixed it.
+
+1.3 Gain of 60 dB at ss and 85 C
+--------------------------------
+
+With each output 0.4 V from its common mode, the squeezed cascode lost its output
+resistance. Wider top sources and cascodes, with the cascode bias retuned, gave at
+least 68.1 dB at every corner (``ota1`` and ``ota2`` benches).
+
+1.4 Held common mode off by 640 mV, then by 25 mV
+-------------------------------------------------
+
+Junction leakage through the 1 Gohm holds moved ``cmfb`` by millivolts, and the
+common-mode gain of about 9000 multiplied it. The benches now correct each hold
+source in eight rounds. A remaining 25 mV came from the pull of the holds toward a
+poor starting guess during ph2, so the clocked transient now starts from an operating
+point solved with an ideal common-mode loop that is switched out afterwards.
+
+1.5 Hold error of 17 to 20 mV at ff and 85 C
+--------------------------------------------
+
+The LVT PMOS CMFB switches on ``cmfb`` leaked. The CMFB was moved to the NMOS sinks
+(``cmfb`` near 0.55 V), with long standard-threshold NMOS switches, and the tail got a
+fixed replica bias.
+
+1.6 Common mode drifting within ph2
+-----------------------------------
+
+The charge that the store capacitors took from the CMFB reference in each ph2 moved
+``ib`` and with it the top-source bias. A CMFB reference diode of its own fixed it.
+
+1.7 Reset switch off after power-up
+-----------------------------------
+
+An LVT NMOS reset switch cannot conduct while the outputs sit near VDD. A PMOS half
+makes it a transmission gate.
+
+2. Comparator and sum node
+==========================
+
+2.1 Decisions taken on a sum node already reset
+-----------------------------------------------
+
+The first comparator carried a copy of each input device with drain and source on the
+clock, to cancel its channel charge. The copies loaded ``lat`` with about 0.4 pF per
+comparator, so ``lat`` rose over 15 ns. By then ph2 had reset the sum node, and the
+stage-1 codes stuck at one value in the whole-circuit run. The copies were removed,
+which leaves about 10 fF of clock load per comparator.
+
+2.2 Sum node attenuation off by a factor of 1.8
+-----------------------------------------------
+
+A comparator input presents 111 fF with the copies and 16 to 21 fF without them, in
+the reset phase, against the 15 fF assumed for the sum node. With 45 fF for C0 the
+attenuation became 15 instead of 8.5, which would move the +-2/3 thresholds by 78%.
+The sum capacitors were scaled up until the attenuation with three comparator inputs
+again matches the +-5-segment taps.
+
+3. Feedforward sum and clocks
+=============================
+
+3.1 Sum node not reset with standard switches
+---------------------------------------------
+
+Standard-threshold gates measure 2.8 Mohm at 0.9 V at ss and -20 C, and 5% of the
+previous sample stayed on the sum node after the ph2 reset. Every switch of ``fsum`` is
+an LVT transmission gate.
+
+3.2 Short ph1e lead at ff
+-------------------------
+
+A 53 fF lead capacitor gave only 3.5 ns of ph1e lead at ff. A 76 fF capacitor gives
+4.7 ns.
