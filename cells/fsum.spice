@@ -4,6 +4,10 @@
 
 .subckt fsum vdd vss inp inn x1p x1n x2p x2n vcm ph1 ph1b ph2 ph2b sump sumn
 
+* The capacitors are 1.8 times the 45/180/120 fF of the plan, so that the three
+* comparator inputs (about 21 fF each while lat is low) leave an attenuation of
+* 8.5, which the +-5-segment taps assume.
+
 * Every switch is an LVT transmission gate. A standard-threshold gate of the
 * same size measures 2.8 Mohm at 0.9 V at ss and -20 C, which left 5% of the
 * previous sample on the sum node after the ph2 reset.
@@ -12,9 +16,9 @@
 * Positive side
 * -----------------------------------------------------------------------------
 * sum capacitors, top plates on the sum node
-XC0p    sump    botup   sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59   $ 45 fF, weight 1
-XC1p    sump    botx1p  sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ 180 fF, weight 4
-XC2p    sump    botx2p  sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60   $ 120 fF, weight 8/3
+XC0p    sump    botup   sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21   $ 81 fF, weight 1
+XC1p    sump    botx1p  sky130_fd_pr__cap_mim_m3_1 w=12.58 l=12.58 $ 324 fF, weight 4
+XC2p    sump    botx2p  sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24 $ 216 fF, weight 8/3
 
 * track in ph1
 XMtup   botup   ph1     inp    vss  sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 21 kohm at 0.9 V, ss, -20 C
@@ -37,9 +41,9 @@ XMrspp  sump    ph2b    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1    nf
 * -----------------------------------------------------------------------------
 * Negative side
 * -----------------------------------------------------------------------------
-XC0n    sumn    botun   sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59   $ 45 fF, weight 1
-XC1n    sumn    botx1n  sky130_fd_pr__cap_mim_m3_1 w=9.34 l=9.34   $ 180 fF, weight 4
-XC2n    sumn    botx2n  sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60   $ 120 fF, weight 8/3
+XC0n    sumn    botun   sky130_fd_pr__cap_mim_m3_1 w=6.21 l=6.21   $ 81 fF, weight 1
+XC1n    sumn    botx1n  sky130_fd_pr__cap_mim_m3_1 w=12.58 l=12.58 $ 324 fF, weight 4
+XC2n    sumn    botx2n  sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24 $ 216 fF, weight 8/3
 
 XMtun   botun   ph1     inn    vss  sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMtunp  botun   ph1b    inn    vdd  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1    nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
