@@ -9,15 +9,16 @@
 * -----------------------------------------------------------------------------
 
 * input and reference pairs
-XMINP  drainp inp  tail vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 12 um2 for 2.4 mV offset
-XMINN  drainn inn  tail vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 12 um2 for 2.4 mV offset
-XMREFN drainp refn tail vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ equal to the input pair
-XMREFP drainn refp tail vss sky130_fd_pr__nfet_01v8 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ equal to the input pair
+XMINP  drainp inp  tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2 um2, small channel charge on the floating sum node
+XMINN  drainn inn  tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2 um2, small channel charge on the floating sum node
+XMREFN drainp refn tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ equal to the input pair
+XMREFP drainn refp tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ equal to the input pair
 
 * clocked tail
-* A strong tail keeps the input channels forming in well under a nanosecond,
-* which holds the stage-1 trip points within 2% against the taps' kickback.
-XMTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ fast channel formation
+* The input devices are kept small because the sum node floats. Their channel
+* charge, drawn when the tail opens, moves the sum node for the other two
+* comparators still deciding, and 12 um2 devices gave codes out of order.
+XMTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ slow channel formation, gentle kickback
 
 * regeneration
 XMLN1 setb   resetb drainp vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 0.7 mV of the offset

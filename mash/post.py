@@ -19,12 +19,17 @@ class MeasureError(RuntimeError):
 
 
 def bits_at(table, names, instants, vdd):
-    """Logic levels of the named nodes at the instants; a level between 30% and 70% of vdd is an error."""
+    """Logic levels of the named nodes at the instants, and how many were between 30% and 70% of vdd.
+
+    A comparator that is still undecided is read against vdd/2, as a register would
+    take it. More than 1% of such samples means a garbled record, which is an error.
+    """
     columns = [waves.sample(table["time"], waves.column(table, name), instants) for name in names]
     volts = np.stack(columns, axis=1)
-    if np.any((volts > 0.3 * vdd) & (volts < 0.7 * vdd)):
-        raise MeasureError(f"a code among {', '.join(names)} is between logic levels when sampled")
-    return (volts > 0.5 * vdd).astype(int)
+    undecided = int(np.count_nonzero((volts > 0.3 * vdd) & (volts < 0.7 * vdd)))
+    if undecided > 0.01 * volts.size:
+        raise MeasureError(f"{undecided} samples of {', '.join(names)} are between logic levels")
+    return (volts > 0.5 * vdd).astype(int), undecided
 
 
 def edges(table, name, vdd, rising):
@@ -60,13 +65,15 @@ def conv(folder, options):
     table = waves.read(folder / "conv.dat")
     decisions = pick(edges(table, "lat", options.vdd, rising=True), options.discard, options.samples + 2)
     instants = decisions + PERIOD / 4
-    stage1 = combine.stage1_level(bits_at(table, ["d1", "d2", "d3"], instants, options.vdd))
-    stage2 = combine.stage2_level(bits_at(table, [f"t{k}" for k in range(1, 8)], instants, options.vdd))
+    bits1, undecided1 = bits_at(table, ["d1", "d2", "d3"], instants, options.vdd)
+    bits2, undecided2 = bits_at(table, [f"t{k}" for k in range(1, 8)], instants, options.vdd)
+    stage1, stage2 = combine.stage1_level(bits1), combine.stage2_level(bits2)
     output = combine.combine(stage1, stage2)
     band = options.samples // (2 * 32)
     emit("sndr_db", spectrum.sndr_db(output, options.tone_bin, band, signal_bins=1))
     emit("stage1_sndr_db", spectrum.sndr_db(stage1[2:], options.tone_bin, band, signal_bins=1))
     emit("cycles", decisions.size)
+    emit("undecided_codes", undecided1 + undecided2)
 
 
 def mod(folder, options):
@@ -77,7 +84,8 @@ def mod(folder, options):
     ends = np.array([ends[ends > fall][0] if np.any(ends > fall) else np.nan for fall in falls])
     if np.isnan(ends).any():
         raise MeasureError("a scored cycle has no end of ph2")
-    level = combine.stage1_level(bits_at(table, ["d1", "d2", "d3"], (falls + ends) / 2, options.vdd))
+    bits, undecided = bits_at(table, ["d1", "d2", "d3"], (falls + ends) / 2, options.vdd)
+    level = combine.stage1_level(bits)
     columns = {name: waves.column(table, name) for name in ("held", "vref", "x1", "x2")}
     held = waves.sample(time, columns["held"], falls)
     reference = waves.sample(time, columns["vref"], ends)
@@ -87,6 +95,7 @@ def mod(folder, options):
     emit("residue_error_pct", error)
     emit("residue_offset_uv", offset * 1e6)
     emit("x2_rms_mv", 1e3 * np.sqrt(np.mean(x2 ** 2)))
+    emit("undecided_codes", undecided)
     sources = {name: (waves.column(table, f"v_{name}"), waves.column(table, f"i_{name}")) for name in options.sources}
     drawn = power.mean_power(time, sources, falls[0], falls[-1])
     emit("power_uw", 1e6 * (drawn + options.vdd * options.bias_ua * 1e-6))

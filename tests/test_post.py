@@ -88,6 +88,16 @@ def test_garbled_wave_files_fail(tmp_path, text):
         waves.read(path)
 
 
+def test_one_undecided_code_is_counted(tmp_path, capsys):
+    conv_file(tmp_path)
+    table = waves.read(tmp_path / "conv.dat")
+    middle = 500 * STEPS + 12
+    table["t7"][middle - 2:middle + 3] = 0.8
+    write(tmp_path / "conv.dat", table)
+    assert post.main(["conv", "--folder", str(tmp_path), "--discard", "128", "--samples", "1024"]) == 0
+    assert figures(capsys.readouterr().out)["undecided_codes"] == 1
+
+
 def test_code_between_levels_fails(tmp_path, capsys):
     conv_file(tmp_path)
     table = waves.read(tmp_path / "conv.dat")

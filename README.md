@@ -22,7 +22,8 @@ vrefp, vrefn ──► ladder ──taps──► quant2, flash3      clk ──
 
 ## 1. Results
 
-RESULTS_TABLE
+<!-- results: written by scripts/readme_results.py -->
+<!-- end of results -->
 
 ## 2. Use
 
