@@ -81,6 +81,26 @@ attenuation became 15 instead of 8.5, which would move the +-2/3 thresholds by 7
 The sum capacitors were scaled up until the attenuation with three comparator inputs
 again matches the +-5-segment taps.
 
+2.3 Codes out of order with large input devices
+-----------------------------------------------
+
+With 12 um2 input devices (2.4 mV offset sigma) and a strong tail, the channel charge
+that each comparator draws when ``lat`` rises moved the floating sum node while the
+other two comparators were still deciding. The ``mod`` run at tt gave stage-1 codes
+such as 101 and a residue error of 62%. Input devices of 2 um2 with a slower tail gave
+ordered codes and 3.7% at tt, at the cost of 5.2 mV of offset sigma, so the offset row
+stays open until the comparators get an isolated input stage.
+
+2.4 Output common modes away from VCM in the whole circuit
+----------------------------------------------------------
+
+In the OTA benches the output common modes settle within 1 mV of 0.9 V, but in the
+whole circuit x1 sits 60 to 120 mV and x2 150 to 270 mV above it, and both move at
+each comparator decision. The startup row reads the full record length for this
+reason. The cause has not been isolated yet. The comparators' channel charge on x2
+and the sum node, and the switched load of ``fsum`` and ``integ2``, are the
+candidates.
+
 3. Feedforward sum and clocks
 =============================
 
