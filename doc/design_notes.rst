@@ -6,8 +6,12 @@
 MASH 2-0 Modulator: Design Notes
 =================================
 
-Each failure below was met in simulation of the schematic while the blocks were
-designed. The cause and the fix are given for each.
+Each failure below was met in simulation of the schematic netlists while the blocks
+were designed, and every figure in this note comes from the schematic. The OTA figures
+come from the ``ota1`` and ``ota2`` benches and from ``.noise`` decks of the OTA alone,
+the comparator figures from ``comp``, ``thresholds`` and the whole-circuit ``mod`` bench,
+and the sum and clock figures from ``fsum`` and ``clkgen``, each run with ``signoff
+sim`` at the corner named. The cause and the fix are given for each failure.
 
 1. OTA
 ======
@@ -17,7 +21,7 @@ designed. The cause and the fix are given for each.
 
 Standard-threshold folding sinks with more transconductance than the input pair gave
 18.5 uV of in-band flicker noise. LVT sinks in strong inversion at a lower gm, with LVT
-top sources, brought it to 7.6 uV (``.noise`` of OTA 1 at tt and 27 C).
+top sources, brought it to 7.6 uV (``.noise`` of OTA 1 alone at tt and 27 C).
 
 1.2 Low gain from self-biased cascodes
 --------------------------------------

@@ -11,8 +11,7 @@ MASH 2-0 Modulator: Review
 
 The plan was reviewed before any block was designed, and a second reading added
 cases C1 to C3. Each finding that held is listed in the table below with the test or
-run that covers it. The status column gives the outcome of that test or run in the
-last run of the project's checks; a miss stays listed as a miss.
+run that covers it. The status column gives the outcome of that test or run in the CI run of ``signoff run signoff/mash.toml`` on 2026-12-19, schematic netlists, and the unit tests of the same run. A miss stays listed as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +34,7 @@ last run of the project's checks; a miss stays listed as a miss.
        plates first.
      - ``tests/test_residue.py`` (under 0.5% with the fix, over 5% nominal), then
        ``mod`` at tt, ss and ff.
-     - STATUS_R1
+     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``
    * - R2
      - The CMFB control node and the OTA inputs have no DC path, so .op parks them
        and .ac reads a saturated amplifier.
@@ -45,7 +44,7 @@ last run of the project's checks; a miss stays listed as a miss.
        voltages.
      - ``ota1`` and ``ota2`` print ``cm_hold_error_mv`` at every corner and
        temperature (limit 10 mV, project row).
-     - STATUS_R2
+     - ``cm_hold_error_mv`` 0.43 to 3.57 mV, met. The bench copy without the hold and the common-mode step were not run
    * - R3
      - A 1024-sample SNDR with a rectangular or symmetric Hann window has a
        leakage floor near -67 dBc.
@@ -54,7 +53,7 @@ last run of the project's checks; a miss stays listed as a miss.
        bins 0 and 1 excluded, 128 cycles discarded.
      - ``tests/test_spectrum.py``: the ideal loop reads 77 dB or more at 30 starts,
        a sine in white noise reads within 0.5 dB.
-     - STATUS_R3
+     - Tests pass
    * - R4
      - The CPU budget left out the faults and the drawn block, and its rates
        disagreed, so ``conv`` could time out.
@@ -62,7 +61,7 @@ last run of the project's checks; a miss stays listed as a miss.
      - The whole circuit's rate is measured on ``mod``, and each whole-circuit bench
        gets ``minutes`` of twice its measured time.
      - Section 3 of ``doc/performance.rst`` records the rate and each bench's CPU time.
-     - STATUS_R4
+     - 60 cycles a CPU-minute on ``mod``, ``conv`` 19.3 CPU-minutes against 70 allowed, CI wall time 20 min
    * - R5
      - The sum node attenuates the signal about 8 times but not a comparator's
        offset, so a 10 mV comparator moves the stage-1 thresholds by 9%.
@@ -70,7 +69,7 @@ last run of the project's checks; a miss stays listed as a miss.
      - Comparator offset of 3 mV or less (one sigma), drawn by the model from the
        comparator's mismatch run.
      - ``comp`` at tt with 8 mismatch samples, ``comp_offset`` row (sigma).
-     - STATUS_R5
+     - 5.20 mV sigma at tt, a miss listed in ``signoff/pending``
    * - R6
      - The noise estimate was low, and adding 4kT/C to a .noise of the ph2 network
        counts the switches twice.
@@ -79,7 +78,7 @@ last run of the project's checks; a miss stays listed as a miss.
        from 20 Hz to 8 kHz, stage-2 terms shaped, each printed.
      - ``noise`` at 85 C prints each term and the hand kT/C value beside the
        simulated one.
-     - STATUS_R6
+     - Each term printed at 85 C. kT/C term 17.59 uV at tt for 0.998 pF, hand value 17.58 uV for 1 pF. Total 75 to 88 uV, a miss listed
    * - R7
      - A 100-cycle start-up record is shorter than the 200 us limit, and a failed
        measure keeps a stale value.
@@ -87,27 +86,27 @@ last run of the project's checks; a miss stays listed as a miss.
      - 160 cycles, last exit from VCM +- 50 mV, and a band not held to the end
        reads the record's length.
      - ``tests/test_power_noise_startup.py``: a start slowed to 198 us reads 198 us.
-     - STATUS_R7
+     - Test passes
    * - R8
      - The power budget left out the 5 uA bias branch.
      - minor
      - Added to the budget and to ``mod.power_uw``.
      - ``power`` row at tt.
-     - STATUS_R8
+     - 89.8 uW at tt, met
    * - R9
      - ``pfet_01v8`` 40/2 um needs 1.17 V of gate-source voltage at ss and -20 C, so
        the input pair cannot bias at VCMI = 0.6 V from 1.71 V.
      - serious
      - Input pair ``pfet_01v8_lvt``.
      - ``ota1`` and ``ota2`` at ss print ``tail_vds_v``.
-     - STATUS_R9
+     - ``tail_vds_v`` 0.406 V at ss and -20 C, met
    * - R10
      - With ideal integrators as the reference, 60 dB of OTA gain alone reads 2.7 to
        4.1% of an LSB on the residue row.
      - serious
      - Each OTA designed for 66 dB or more of loaded gain.
      - ``residue`` at tt, ss and ff beside ``ota1.gain_db`` and ``ota2.gain_db``.
-     - STATUS_R10
+     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``0
    * - R11
      - The agreement row with the model's noise on misses 5% in 41% of seeds.
      - serious
@@ -119,7 +118,7 @@ last run of the project's checks; a miss stays listed as a miss.
      - moderate
      - 128 cycles discarded in a 1152-cycle record.
      - ``conv`` at tt.
-     - STATUS_R12
+     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``2
    * - R13
      - A standard 1/2 um input gate has 166 kohm at ss and -20 C, and its tracking
        held the samples to 80 dB SNDR.
@@ -127,14 +126,14 @@ last run of the project's checks; a miss stays listed as a miss.
      - LVT input gates sized for 95 dB of held-sample SNDR at ss and -20 C, and a
        project row at every corner.
      - ``sampling`` at tt, ss and ff (``sampling`` row, 95 dB).
-     - STATUS_R13
+     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``3
    * - R14
      - A supply ramp under references that are already up forward-biases the PMOS
        switches' wells.
      - minor
      - Every source ramps with the supply, and the clock starts after the ramp.
      - ``startup`` at tt, ss and ff.
-     - STATUS_R14
+     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``4
    * - C1
      - Each OTA's loop is faster in ph1, where Cs1 is off its input, so a margin of
        56 degrees in ph2 can be 45 degrees in ph1.
@@ -142,7 +141,7 @@ last run of the project's checks; a miss stays listed as a miss.
      - The OTA benches also measure both margins with the ph1 connections.
      - ``ota1`` and ``ota2`` print ``pm_dm_ph1_deg`` and ``pm_cm_ph1_deg`` under
        project rows of 55 degrees.
-     - STATUS_C1
+     - 74.4 to 104.7 degrees, met
    * - C2
      - An ideal-NTF reference run without the level trims hides 3.7 dB of leakage
        behind the trim gap row.
@@ -156,4 +155,4 @@ last run of the project's checks; a miss stays listed as a miss.
      - serious
      - The x2 error is divided by c1*c2 times the stage-1 LSB, 375 mV differential.
      - ``tests/test_residue.py``: 3.75 mV rms at x2 reads 1.0%.
-     - STATUS_C3
+     - Test passes

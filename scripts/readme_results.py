@@ -6,6 +6,7 @@
 import argparse
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 START, END = "<!-- results: written by scripts/readme_results.py -->", "<!-- end of results -->"
@@ -20,11 +21,11 @@ def table_rows(text):
 
 def render(rows, run):
     header, rule, body = rows[0], rows[1], rows[2:]
-    lines = [f"The table below is copied from `spec/table.md` of {run}. Every figure comes from",
-             "the schematic netlists (no block is drawn yet), and a row's Where column names the",
-             "corner and conditions of its worst value. Rows that are not met are listed, with",
-             "their reasons, in `signoff/pending`.", "", header, rule, *body]
-    return "\n".join(lines)
+    intro = (f"The table below is copied from `spec/table.md` of {run}. Every figure comes from "
+             "the schematic netlists (no block is drawn yet), and a row's Where column names the "
+             "corner and conditions of its worst value. Rows that are not met are listed, with "
+             "their reasons, in `signoff/pending`.")
+    return "\n".join([textwrap.fill(intro, 88), "", header, rule, *body])
 
 
 def main(argv=None):
