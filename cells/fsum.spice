@@ -4,9 +4,9 @@
 
 .subckt fsum vdd vss inp inn x1p x1n x2p x2n vcm ph1 ph1b ph2 ph2b sump sumn
 
-* The capacitors are 1.8 times the 45/180/120 fF of the plan, so that the three
-* comparator inputs (about 21 fF each while lat is low) leave an attenuation of
-* 8.5, which the +-5-segment taps assume.
+* The capacitors are sized so that, with the three comparator inputs (about
+* 16 to 21 fF each while lat is low), the input reaches the sum node attenuated
+* about 8.5 times, which the +-5-segment taps assume.
 
 * Every switch is an LVT transmission gate. A standard-threshold gate of the
 * same size measures 2.8 Mohm at 0.9 V at ss and -20 C, which left 5% of the

@@ -61,7 +61,7 @@ run that covers it. The status column gives the outcome of that test or run in t
      - The whole circuit's rate is measured on ``mod``, and each whole-circuit bench
        gets ``minutes`` of twice its measured time.
      - Section 3 of ``doc/performance.rst`` records the rate and each bench's CPU time.
-     - 60 cycles a CPU-minute on ``mod``, ``conv`` 19.3 CPU-minutes against 70 allowed, CI wall time 20 min
+     - 60 cycles a CPU-minute on ``mod``, ``conv`` 19.3 to 28 CPU-minutes against 70 allowed, CI wall time 20 to 30 min
    * - R5
      - The sum node attenuates the signal about 8 times but not a comparator's
        offset, so a 10 mV comparator moves the stage-1 thresholds by 9%.

@@ -32,7 +32,7 @@ thread, while other simulations ran on the same machine.
 
 The whole-circuit decks use the last row. The ``mod`` run of 160 cycles took
 2.7 CPU-minutes at tt (about 60 cycles a minute), so ``conv`` at 1160 cycles needs
-about 23 CPU-minutes alone. Each whole-circuit bench has ``minutes`` of about twice
+about 23 CPU-minutes alone, and took 19.3 to 28 in the CI runs. Each whole-circuit bench has ``minutes`` of about twice
 its measured time with margin for a loaded machine: 12 for ``mod`` and ``startup``
 and 70 for ``conv``.
 
@@ -62,10 +62,11 @@ The times below are CPU times of single ``signoff sim`` runs at tt, including ab
    * - mod, startup (160 cycles)
      - 2.7 min
    * - conv (1160 cycles)
-     - 19.3 min
+     - 19.3 to 28 min
 
 3. Sign-off run
 ===============
 
-The whole ``make check`` of the CI run on 2026-12-19 took 1214 s of wall time on
-eight cores, with ``conv`` as the long pole. The planted OTA fault took 52 s.
+Two CI runs of ``make check`` on 2026-12-19, of the same circuits, took 1214 s and
+1767 s of wall time on eight cores, with ``conv`` as the long pole (19.3 and about 28
+CPU-minutes, with the same result). The planted OTA fault took 52 and 61 s.

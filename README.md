@@ -60,6 +60,9 @@ worst value. Rows that are not met are listed, with their reasons, in `signoff/p
 | Transistors: held output common mode of OTA 2 against its clocked value | at most 10 | 3.5689 | mV | ff temp=85 | 0.70732 | 3.5689 | met on the schematic |
 | Transistors: comparator input-referred offset, one sigma | at most 3 | 5.1975 | mV | tt, sigma of 8 samples | 5.1975 | 5.1975 | missed on the schematic |
 | Transistors: stage-1 comparator thresholds against +-2/3 of the DAC range | at most 10 | 1.6646 | % | ff | 1.0354 | 1.6646 | met on the schematic |
+| Transistors: worst stage-2 comparator threshold error, at most a quarter of LSB2 | at most 17.6 | 13.554 | mV | ss | 10.689 | 13.554 | met on the schematic |
+| Transistors: bias current into OTA 1 | at least 1.9, at most 2.1 | 2.0208 | uA | ff | 2.0049 | 2.0208 | met on the schematic |
+| Transistors: bias current into OTA 2 | at least 1.9, at most 2.1 | 2.0208 | uA | ff | 2.0049 | 2.0208 | met on the schematic |
 | Transistors: gap between ph1 and ph2 | at least 5 | 5.01 | ns | ff | 5.01 | 8.692 | met on the schematic |
 | Transistors: fall of ph1e ahead of ph1 | at least 3 | 4.731 | ns | ff | 4.731 | 12.446 | met on the schematic |
 | Transistors: fall of ph2e ahead of ph2 | at least 3 | 4.637 | ns | ff | 4.637 | 12.274 | met on the schematic |
