@@ -95,7 +95,14 @@ such as 101 and a residue error of 62%. Input devices of 2 um2 with a slower tai
 ordered codes and 3.7% at tt, at the cost of 5.2 mV of offset sigma, so the offset row
 stays open until the comparators get an isolated input stage.
 
-2.4 Output common modes away from VCM in the whole circuit
+2.4 Offset from the latch load
+------------------------------
+
+In the first SR latch the two StrongARM outputs saw loads that depended on the state
+the latch held, which gave 5 mV of systematic offset in the ``comp`` bench. Each output
+now drives one identical buffer gate whatever the latch holds.
+
+2.5 Output common modes away from VCM in the whole circuit
 ----------------------------------------------------------
 
 In the OTA benches the output common modes settle within 1 mV of 0.9 V, but in the
