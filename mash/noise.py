@@ -4,12 +4,13 @@
 
 import numpy as np
 
+from .combine import C1
+
 BOLTZMANN = 1.380649e-23
 OSR = 32
 LOW_HZ = 20.0
 BAND_HZ = 8e3
 CS2_OVER_CS1 = 0.25
-C1 = 0.5
 
 
 def kelvin(celsius):

@@ -69,7 +69,7 @@ def conv(folder, options):
     bits2, undecided2 = bits_at(table, [f"t{k}" for k in range(1, 8)], instants, options.vdd)
     stage1, stage2 = combine.stage1_level(bits1), combine.stage2_level(bits2)
     output = combine.combine(stage1, stage2)
-    band = options.samples // (2 * 32)
+    band = options.samples // (2 * noise.OSR)
     emit("sndr_db", spectrum.sndr_db(output, options.tone_bin, band, signal_bins=1))
     emit("stage1_sndr_db", spectrum.sndr_db(stage1[2:], options.tone_bin, band, signal_bins=1))
     emit("cycles", decisions.size)

@@ -19,6 +19,8 @@ def read(path, scale="time"):
         raise WaveError(f"cannot read {path}: {error}") from None
     if not names or names[0] != scale:
         raise WaveError(f"{path}: the first column must be {scale}")
+    if len(set(name.lower() for name in names)) != len(names):
+        raise WaveError(f"{path}: a column name appears twice, as a complex vector writes it")
     if not rows:
         raise WaveError(f"{path}: no data rows")
     try:

@@ -80,7 +80,7 @@ def test_missing_file_fails(tmp_path, capsys):
     assert "Error" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("text", ["", "time a\n1 2\n3\n", "time a\n1 x\n", "volts a\n1 2\n", "time a\n2 1\n1 1\n", "time a\n1 nan\n"])
+@pytest.mark.parametrize("text", ["", "time a\n1 2\n3\n", "time a\n1 x\n", "volts a\n1 2\n", "time a\n2 1\n1 1\n", "time a\n1 nan\n", "time a a\n1 2 0\n"])
 def test_garbled_wave_files_fail(tmp_path, text):
     path = tmp_path / "conv.dat"
     path.write_text(text)
