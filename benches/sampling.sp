@@ -4,7 +4,8 @@ sampling: input sampling of the first integrator
 * =============================================================================
 * rst stays high, so Ci1 is shorted and the OTA holds the top plates while the
 * three units sample a -1 dBFS tone on bin 3 of 256 (6 kHz). The held sample is
-* read across each unit's capacitor after both of its plates have opened.
+* read across the units at the ph1e fall, where the top plates have opened and
+* the bottom plates still track.
 
 .param tone_hz      = 6000
 .param tone_vpk     = 1.0695
@@ -31,7 +32,7 @@ xsum vdd 0 inp inn x1p x1n vcm vcm vcm ph1 ph1b ph2 ph2b sump sumn fsum
 Clat lat 0 100f
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
-.save v(ph1) v(xdut.botp1) v(xdut.botp2) v(xdut.botp3) v(xdut.botn1) v(xdut.botn2) v(xdut.botn3) v(xdut.topp) v(xdut.topn)
+.save v(ph1) v(ph1e) v(xdut.botp1) v(xdut.botp2) v(xdut.botp3) v(xdut.botn1) v(xdut.botn2) v(xdut.botn3) v(xdut.topp) v(xdut.topn)
 .tran 100n {cycles*1.953125u} 0 100n
 
 .control
@@ -39,7 +40,8 @@ run
 set wr_singlescale
 set wr_vecnames
 let ph1 = v(ph1)
+let ph1e = v(ph1e)
 let held = (v(xdut.botp1) + v(xdut.botp2) + v(xdut.botp3) - v(xdut.botn1) - v(xdut.botn2) - v(xdut.botn3))/3 - v(xdut.topp) + v(xdut.topn)
-wrdata sampling.dat ph1 held
+wrdata sampling.dat ph1 ph1e held
 .endc
 .end

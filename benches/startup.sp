@@ -50,7 +50,7 @@ xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst d1 d2 d3 t1 t2 t3 t4 t5 t6
 
 * Trapezoidal steps take 40% fewer iterations here than gear
 .options klu method=trap
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ph1e) v(xdut.ph2e)
 
 .tran 100n {cycles*1.953125u} 0 100n
 .control
@@ -59,6 +59,8 @@ set wr_singlescale
 set wr_vecnames
 let cm1 = (v(xdut.x1p)+v(xdut.x1n))/2
 let cm2 = (v(xdut.x2p)+v(xdut.x2n))/2
-wrdata startup.dat cm1 cm2
+let ph1e = v(xdut.ph1e)
+let ph2e = v(xdut.ph2e)
+wrdata startup.dat ph1e ph2e cm1 cm2
 .endc
 .end

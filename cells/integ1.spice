@@ -9,8 +9,20 @@
 * -----------------------------------------------------------------------------
 * The p-side units feed the OTA's inverting input, so x1p rises with inp.
 Xota    vdd vss sumn sump x1p x1n vcm ib cmfb ph1 ph1b ph2 ph2b ota scale=1
-XCip    sump    x1p     sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47                                     $ Ci1, 2 pF
-XCin    sumn    x1n     sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+* Ci1 is six units equal to the sampling units, so c1 = 3/6 holds to the
+* units' matching, and all nine units of a side share one array.
+XCip1   sump    x1p     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75                                     $ Ci1, six 333 fF units
+XCip2   sump    x1p     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCip3   sump    x1p     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCip4   sump    x1p     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCip5   sump    x1p     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCip6   sump    x1p     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCin1   sumn    x1n     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCin2   sumn    x1n     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCin3   sumn    x1n     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCin4   sumn    x1n     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCin5   sumn    x1n     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
+XCin6   sumn    x1n     sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
 
 * -----------------------------------------------------------------------------
 * Reset
@@ -28,7 +40,9 @@ XMrbp   rstb    rst     vdd     vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=0.84 
 * Shared units, p side
 * -----------------------------------------------------------------------------
 * Three separate 333 fF units share one top plate. Each bottom plate has its
-* own input gate and its own pair of reference switches.
+* own input gate and its own pair of reference switches. Both reference
+* switches have about 1 kohm, because a slower PMOS let the bottom plates' common
+* mode dip by 0.4 V at each ph2 start, and x1 with it.
 XCp1    topp    botp1   sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75                                     $ 333 fF unit
 XCp2    topp    botp2   sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
 XCp3    topp    botp3   sky130_fd_pr__cap_mim_m3_1 W=12.75 L=12.75
@@ -40,11 +54,11 @@ XMip2n  inp     ph1     botp2   vss   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2    
 XMip2p  inp     ph1b    botp2   vdd   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMip3n  inp     ph1     botp3   vss   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMip3p  inp     ph1b    botp3   vdd   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMhp1   vrefp   hib1    botp1   vdd   sky130_fd_pr__pfet_01v8     L=0.35 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.65 V, PMOS only
+XMhp1   vrefp   hib1    botp1   vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.65 V, PMOS only, on-resistance of the NMOS
 XMlp1   vrefn   lo1     botp1   vss   sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.15 V, NMOS only
-XMhp2   vrefp   hib2    botp2   vdd   sky130_fd_pr__pfet_01v8     L=0.35 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhp2   vrefp   hib2    botp2   vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlp2   vrefn   lo2     botp2   vss   sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhp3   vrefp   hib3    botp3   vdd   sky130_fd_pr__pfet_01v8     L=0.35 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhp3   vrefp   hib3    botp3   vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlp3   vrefn   lo3     botp3   vss   sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
@@ -62,11 +76,11 @@ XMin2n  inn     ph1     botn2   vss   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2    
 XMin2p  inn     ph1b    botn2   vdd   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMin3n  inn     ph1     botn3   vss   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMin3p  inn     ph1b    botn3   vdd   sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMhn1   vrefp   lob1    botn1   vdd   sky130_fd_pr__pfet_01v8     L=0.35 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhn1   vrefp   lob1    botn1   vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMln1   vrefn   hi1     botn1   vss   sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhn2   vrefp   lob2    botn2   vdd   sky130_fd_pr__pfet_01v8     L=0.35 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhn2   vrefp   lob2    botn2   vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMln2   vrefn   hi2     botn2   vss   sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhn3   vrefp   lob3    botn3   vdd   sky130_fd_pr__pfet_01v8     L=0.35 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhn3   vrefp   lob3    botn3   vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMln3   vrefn   hi3     botn3   vss   sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
@@ -113,15 +127,5 @@ XGop3   nor3    ph2b    vdd     vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=1.68 
 XGcp3   lo3     d3      nor3    vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XGln3   lob3    lo3     vss     vss   sky130_fd_pr__nfet_01v8     L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGlp3   lob3    lo3     vdd     vdd   sky130_fd_pr__pfet_01v8     L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-Cwsp    sump    vss     10f                                                                            $ wire load estimate, OTA input
-Cwsn    sumn    vss     10f                                                                            $ wire load estimate, OTA input
-Cwtp    topp    vss     15f                                                                            $ wire load estimate, shared top plate
-Cwtn    topn    vss     15f                                                                            $ wire load estimate, shared top plate
-Cwop    x1p     vss     20f                                                                            $ wire load estimate, OTA output
-Cwon    x1n     vss     20f                                                                            $ wire load estimate, OTA output
 
 .ends integ1

@@ -43,3 +43,26 @@ def residue_error(held, level, reference, x1, x2):
     offset = float(np.dot(x2 - base, slope) / np.dot(slope, slope))
     error = x2 - (base + offset * slope)
     return float(100 * np.sqrt(np.mean(error[1:] ** 2)) / RESIDUE_LSB_V), offset
+
+
+def one_step_fit(held, level, reference, x1, x2):
+    """Least-squares fit of each integrator's step, against the ideal coefficients.
+
+    x1 steps by c1 (held - level * reference) plus an offset, and x2 by c2 x1 plus an
+    offset. The gain errors are in % of c1 and c2, the fit residuals in uV rms.
+    """
+    held, level, reference, x1, x2 = (np.asarray(a, float) for a in (held, level, reference, x1, x2))
+    ones = np.ones(held.size - 1)
+    first = np.column_stack([held[:-1], -level[:-1] * reference[:-1], ones])
+    second = np.column_stack([x1[:-1], ones])
+    (a_held, a_dac, _), *_ = np.linalg.lstsq(first, np.diff(x1), rcond=None)
+    (a_x1, _), *_ = np.linalg.lstsq(second, np.diff(x2), rcond=None)
+    rest1 = np.diff(x1) - first @ np.array([a_held, a_dac, 0.0])
+    rest2 = np.diff(x2) - a_x1 * x1[:-1]
+    return {
+        "step_held_error_pct": float(100 * (a_held / C1 - 1)),
+        "step_dac_error_pct": float(100 * (a_dac / C1 - 1)),
+        "step_x1_error_pct": float(100 * (a_x1 / C2 - 1)),
+        "step_x1_rms_uv": 1e6 * float(np.std(rest1)),
+        "step_x2_rms_uv": 1e6 * float(np.std(rest2)),
+    }

@@ -5,8 +5,11 @@
 import numpy as np
 
 
-def settle_time(time, signals, centre, band):
-    """Last exit of any signal from centre +- band, or the record's end if one ends outside it."""
+def settle_time(time, signals, centre, band, end=None):
+    """Last exit of any signal from centre +- band, or the record's end if one ends outside it.
+
+    end is the record's end where the signals are samples taken before it.
+    """
     if not signals:
         raise ValueError("no signals given")
     last = time[0]
@@ -16,7 +19,7 @@ def settle_time(time, signals, centre, band):
             raise ValueError("a signal does not match the time axis or holds nan")
         outside = np.abs(signal - centre) > band
         if outside[-1]:
-            return float(time[-1])
+            return float(time[-1] if end is None else end)
         if outside.any():
             index = np.nonzero(outside)[0][-1]
             level = centre + np.sign(signal[index] - centre) * band

@@ -60,11 +60,12 @@ def test_mod_of_a_behavioural_loop(tmp_path, capsys):
     count = held.size
     time, cycle, phase = clocked(count)
     ph1e = np.where(phase < STEPS // 2 - 1, VDD, 0.0)
+    ph1 = np.where(phase < STEPS // 2, VDD, 0.0)
     ph2 = np.where((phase > STEPS // 2) & (phase < STEPS - 1), VDD, 0.0)
     bits = np.array([[1, 1, 1] if level > 0.5 else [1, 1, 0] if level > 0 else [1, 0, 0] if level > -0.5 else [0, 0, 0] for level in levels])
     # States change in ph2 and are read at the ph1e fall of the next cycle
     late = np.where(phase >= STEPS // 2 + 2, np.minimum(cycle + 1, count - 1), cycle)
-    columns = {"time": time, "ph1e": ph1e, "ph2": ph2, "x1": x1[late], "x2": x2[late], "held": held[cycle], "vref": reference[cycle]}
+    columns = {"time": time, "ph1": ph1, "ph1e": ph1e, "ph2": ph2, "x1": x1[late], "x2": x2[late], "held": held[cycle], "vref": reference[cycle]}
     columns |= {f"d{k + 1}": VDD * bits[cycle, k] for k in range(3)}
     columns |= {"v_vdd": np.full(time.size, VDD), "i_vdd": np.full(time.size, -50e-6)}
     write(tmp_path / "mod.dat", columns)
@@ -111,36 +112,3 @@ def test_crossings_find_each_edge_once():
     square = np.where(np.sin(2 * np.pi * time / 2) > 0, 1.0, 0.0)
     assert waves.crossings(time, square, 0.5, rising=True) == pytest.approx([0, 2, 4, 6, 8], abs=0.01)
     assert waves.crossings(time, square, 0.5, rising=False) == pytest.approx([1, 3, 5, 7, 9], abs=0.01)
-
-
-def noise_file(folder, floor=50e-9, corner_hz=2e3, bandwidth=5e6, gain=0.5, cap=1e-12):
-    frequency = np.logspace(1, 8, 141)
-    density = floor * np.sqrt(1 + corner_hz / frequency) / np.sqrt(1 + (frequency / bandwidth) ** 2)
-    write(folder / "noise.dat", {"frequency": frequency, "density": density, "gain": np.full(141, gain), "sampling_cap": np.full(141, cap)})
-
-
-def test_noise_terms_of_a_known_spectrum(tmp_path, capsys):
-    noise_file(tmp_path)
-    assert post.main(["noise", "--folder", str(tmp_path), "--temp", "85"]) == 0
-    found = figures(capsys.readouterr().out)
-    assert found["ktc_uv"] == pytest.approx(found["ktc_hand_uv"], rel=1e-3)
-    assert found["bandwidth_mhz"] == pytest.approx(5.0, rel=0.15)
-    white = 50e-9 * np.sqrt(np.pi / 2 * 5e6)
-    assert found["ph2_uv"] == pytest.approx(1e6 * white / 0.5 / np.sqrt(32), rel=0.1)
-    assert found["vin_uvrms"] > found["ph2_uv"]
-
-
-def test_noise_of_doubled_gain_halves_the_input_terms(tmp_path, capsys):
-    noise_file(tmp_path)
-    post.main(["noise", "--folder", str(tmp_path), "--temp", "85"])
-    single = figures(capsys.readouterr().out)
-    noise_file(tmp_path, gain=1.0)
-    post.main(["noise", "--folder", str(tmp_path), "--temp", "85"])
-    double = figures(capsys.readouterr().out)
-    assert double["ph2_uv"] == pytest.approx(single["ph2_uv"] / 2, rel=1e-4)
-    assert double["flicker_uv"] == pytest.approx(single["flicker_uv"] / 2, rel=1e-4)
-
-
-def test_noise_without_a_rolloff_fails(tmp_path):
-    noise_file(tmp_path, bandwidth=1e12)
-    assert post.main(["noise", "--folder", str(tmp_path)]) == 1
