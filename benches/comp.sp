@@ -32,11 +32,19 @@ Vrefn  refnsrc 0 DC 0.9
 Rrefn  refnsrc refn 20
 Crefn  refn 0 100n
 
+* bias, on a supply of its own so that the comparator's power reads alone
+Vddb   vddb  0 {vdd}
+Ibias  ibias 0 5u
+Rbias  ibias 0 10meg
+Xbias  vddb 0 ibias ib1 ib2 vbn bias
+Vib1   ib1 0 0.6
+Vib2   ib2 0 0.6
+
 * -----------------------------------------------------------------------------
 * Comparator
 * -----------------------------------------------------------------------------
 
-Xdut vdd 0 inp inn refp refn clk rst q qb comp
+Xdut vdd 0 inp inn refp refn vbn clk rst q qb comp
 Cq  q  0 5f
 Cqb qb 0 5f
 

@@ -45,16 +45,28 @@ Rx2n    x2ns    x2n     500
 Xdut vdd vss inp inn x1p x1n x2p x2n vcm ph1 ph1b ph2 ph2b sump sumn fsum
 
 * -----------------------------------------------------------------------------
-* Three comparator input pairs
+* Stage-1 quantizer on the sum node
 * -----------------------------------------------------------------------------
-* Sources and drains are grounded, which holds each gate in inversion at its
-* full channel capacitance of about 16 fF.
-XMcp1   vss     sump    vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcp2   vss     sump    vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcp3   vss     sump    vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcn1   vss     sumn    vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcn2   vss     sumn    vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcn3   vss     sumn    vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lat stays low, as it is through ph1 in the modulator, and the preamplifiers
+* load the sum node at their own operating point on the ladder taps.
+.include ../cells/quant2.spice
+
+Vrefp   vrefps  0       1.65
+Rrefp   vrefps  vrefp   20
+Crefp   vrefp   0       100n
+Vrefn   vrefns  0       0.15
+Rrefn   vrefns  vrefn   20
+Crefn   vrefn   0       100n
+Ibias   ibias   0       5u
+Rbias   ibias   0       10meg
+Vib1    ib1     0       0.6
+Vib2    ib2     0       0.6
+Vlat    lat     0       0
+Vrst    rst     0       0
+
+Xbias   vdd vss ibias ib1 ib2 vbn bias
+Xladder vrefp vrefn vss p9 p6 p5 p3 mid n3 n5 n6 n9 ladder
+Xquant2 vdd vss sump sumn p5 mid n5 vbn lat rst d1 d2 d3 quant2
 
 .save v(sump) v(sumn) v(inp) v(inn) v(x1p) v(x1n) v(x2p) v(x2n)
 .tran 1n 7.82u

@@ -18,8 +18,10 @@ mod: whole modulator on transistors, residue and power
 
 xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk rst d1 d2 d3 t1 t2 t3 t4 t5 t6 t7 mash
 
-* Trapezoidal steps take 40% fewer iterations here than gear
-.options klu method=trap
+* Trapezoidal steps take 40% fewer iterations here than gear. The residue is
+* a charge balance over 160 cycles, and at the default reltol the simulator's
+* own charge error reads as 0.8% of an LSB, so reltol is tightened.
+.options klu method=trap reltol=3e-4
 .save v(xdut.ph1) v(xdut.ph1e) v(xdut.ph2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.xint1.botp1) v(xdut.xint1.botp2) v(xdut.xint1.botp3)
 + v(xdut.xint1.botn1) v(xdut.xint1.botn2) v(xdut.xint1.botn3) v(xdut.xint1.topp) v(xdut.xint1.topn)

@@ -27,6 +27,12 @@ Vrefn  vrefnsrc 0 DC 0.15
 Rrefn  vrefnsrc vrefn 20
 Crefn  vrefn 0 100n
 
+* bias
+Ibias  ibias 0 5u
+Rbias  ibias 0 10meg
+Vib1   ib1 0 0.6
+Vib2   ib2 0 0.6
+
 * sum node and x2
 Vsump  sumpsrc 0 DC 0.9
 Rsump  sumpsrc sump 500
@@ -41,9 +47,10 @@ Rx2n   x2nsrc  x2n  500
 * Ladder and quantizers
 * -----------------------------------------------------------------------------
 
+Xbias vdd 0 ibias ib1 ib2 vbn bias
 Xladder vrefp vrefn 0 p9 p6 p5 p3 mid n3 n5 n6 n9 ladder
-Xquant2 vdd 0 sump sumn p5 mid n5 lat rst d1 d2 d3 quant2
-Xflash3 vdd 0 x2p x2n p9 p6 p3 mid n3 n6 n9 lat rst t1 t2 t3 t4 t5 t6 t7 flash3
+Xquant2 vdd 0 sump sumn p5 mid n5 vbn lat rst d1 d2 d3 quant2
+Xflash3 vdd 0 x2p x2n p9 p6 p3 mid n3 n6 n9 vbn lat rst t1 t2 t3 t4 t5 t6 t7 flash3
 
 * logic inputs
 Cd1 d1 0 2f

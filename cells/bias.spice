@@ -1,8 +1,8 @@
 * =============================================================================
-* bias.spice   Cascoded PMOS mirrors for the OTA bias currents
+* bias.spice   Cascoded mirrors for the OTA and comparator biases
 * =============================================================================
 
-.subckt bias vdd vss ibias ib1 ib2
+.subckt bias vdd vss ibias ib1 ib2 vbn
 
 * -----------------------------------------------------------------------------
 * Reference branch, five 1 uA units
@@ -37,6 +37,16 @@ XMb1    outx2   refg    vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16
 XMb2    outx2   refg    vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbc1   ib2     ibias   outx2  vdd  sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbc2   ib2     ibias   outx2  vdd  sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* -----------------------------------------------------------------------------
+* Comparator tails, one unit into an NMOS diode
+* -----------------------------------------------------------------------------
+* vbn is sent as a voltage to the twenty preamplifier tails of quant2 and
+* flash3, each half a diode.
+XMc1    outxc   refg    vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcc1   vbn     ibias   outxc  vdd  sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn1    vbn     vbn     vss    vss  sky130_fd_pr__nfet_01v8 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same device as a tail
+XMn2    vbn     vbn     vss    vss  sky130_fd_pr__nfet_01v8 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
 * Wire loads

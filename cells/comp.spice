@@ -1,30 +1,52 @@
 * =============================================================================
-* comp.spice   StrongARM comparator with reference pair and SR latch
+* comp.spice   Preamplified StrongARM comparator with SR latch
 * =============================================================================
 
-.subckt comp vdd vss inp inn refp refn clk rst q qb
+.subckt comp vdd vss inp inn refp refn vbn clk rst q qb
+
+* -----------------------------------------------------------------------------
+* Preamplifier
+* -----------------------------------------------------------------------------
+* The preamplifier runs continuously, so the channel charge of the devices on
+* inp and inn does not change when clk switches, and the floating sum node and
+* x2 are not kicked by the decision.
+
+* crossed pairs, one input and one reference each
+* Each pair sees only the common-mode difference between signal and taps at the
+* threshold, so both sit near balance whatever the reference step.
+XMAI   am     inp  sa   vss sky130_fd_pr__nfet_01v8 L=3  W=4   nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 12 um2, 1.9 mV of the offset
+XMAR   ap     refp sa   vss sky130_fd_pr__nfet_01v8 L=3  W=4   nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 12 um2
+XMBI   ap     inn  sb   vss sky130_fd_pr__nfet_01v8 L=3  W=4   nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 12 um2
+XMBR   am     refn sb   vss sky130_fd_pr__nfet_01v8 L=3  W=4   nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ 12 um2
+
+* tails
+XMTA   sa     vbn  vss  vss sky130_fd_pr__nfet_01v8 L=16 W=2   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 0.5 uA, long for matched tails
+XMTB   sb     vbn  vss  vss sky130_fd_pr__nfet_01v8 L=16 W=2   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58  $ 0.5 uA
+
+* loads
+XRAP   vdd    ap   vss  sky130_fd_pr__res_high_po w=0.35 l=1070                                        $ 1 Mohm, gain of about 5
+XRAM   vdd    am   vss  sky130_fd_pr__res_high_po w=0.35 l=1070                                        $ 1 Mohm
 
 * -----------------------------------------------------------------------------
 * StrongARM
 * -----------------------------------------------------------------------------
 
-* input and reference pairs
-XMINP  drainp inp  tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2 um2, small channel charge on the floating sum node
-XMINN  drainn inn  tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2 um2, small channel charge on the floating sum node
-XMREFN drainp refn tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ equal to the input pair
-XMREFP drainn refp tail vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ equal to the input pair
+* input pair
+* The pair is kept weak, because the preamplifier holds its gates near 1.2 V.
+* With a pair of W/L = 2, the held state of a flash comparator flipped in
+* whole-circuit runs with 100 ns time steps when x2 swung across its threshold
+* during ph2.
+XMINP  drainp ap   tail vss sky130_fd_pr__nfet_01v8 L=4  W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ W/L = 1/8
+XMINN  drainn am   tail vss sky130_fd_pr__nfet_01v8 L=4  W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ W/L = 1/8
 
 * clocked tail
-* The input devices are kept small because the sum node floats. Their channel
-* charge, drawn when the tail opens, moves the sum node for the other two
-* comparators still deciding, and 12 um2 devices gave codes out of order.
-XMTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ slow channel formation, gentle kickback
+XMTAIL tail   clk  vss  vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ strong against the weak pair
 
 * regeneration
-XMLN1 setb   resetb drainp vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 0.7 mV of the offset
-XMLN2 resetb setb   drainn vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 0.7 mV of the offset
-XMLP1 setb   resetb vdd    vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ offset share negligible
-XMLP2 resetb setb   vdd    vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ offset share negligible
+XMLN1 setb   resetb drainp vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ small gates for a fast regeneration
+XMLN2 resetb setb   drainn vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ small gates for a fast regeneration
+XMLP1 setb   resetb vdd    vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ offset divided by the preamplifier gain
+XMLP2 resetb setb   vdd    vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ offset divided by the preamplifier gain
 
 * precharge
 XMPC1 setb   clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half a period to charge

@@ -11,7 +11,7 @@
 * Clocks and bias
 * ---------------------------------------------------------------------------
 xclk  vdd vss clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb lat clkgen
-xbias vdd vss ibias ib1 ib2 bias
+xbias vdd vss ibias ib1 ib2 vbn bias
 
 * ---------------------------------------------------------------------------
 * Loop filter
@@ -25,8 +25,8 @@ xsum  vdd vss inp inn x1p x1n x2p x2n vcm ph1 ph1b ph2 ph2b sump sumn fsum
 * Quantizers and references
 * ---------------------------------------------------------------------------
 xladder vrefp vrefn vss p9 p6 p5 p3 mid n3 n5 n6 n9 ladder
-xq2 vdd vss sump sumn p5 mid n5 lat rst v1_0 v1_1 v1_2 quant2
-xf3 vdd vss x2p x2n p9 p6 p3 mid n3 n6 n9 lat rst v2_0 v2_1 v2_2 v2_3 v2_4 v2_5 v2_6 flash3
+xq2 vdd vss sump sumn p5 mid n5 vbn lat rst v1_0 v1_1 v1_2 quant2
+xf3 vdd vss x2p x2n p9 p6 p3 mid n3 n6 n9 vbn lat rst v2_0 v2_1 v2_2 v2_3 v2_4 v2_5 v2_6 flash3
 
 * ---------------------------------------------------------------------------
 * Wire load estimates
@@ -57,4 +57,5 @@ cw_ph2b ph2b vss 40f
 cw_ph2e ph2e vss 30f
 cw_ph2eb ph2eb vss 30f
 cw_lat  lat  vss 30f
+cw_vbn  vbn  vss 30f
 .ends mash

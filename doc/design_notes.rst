@@ -6,12 +6,14 @@
 MASH 2-0 Modulator: Design Notes
 =================================
 
-Each failure below was met in simulation of the schematic netlists while the blocks
-were designed, and every figure in this note comes from the schematic. The OTA figures
-come from the ``ota1`` and ``ota2`` benches and from ``.noise`` decks of the OTA alone,
-the comparator figures from ``comp``, ``thresholds`` and the whole-circuit ``mod`` bench,
-and the sum and clock figures from ``fsum`` and ``clkgen``, each run with ``signoff
-sim`` at the corner named. The cause and the fix are given for each failure.
+Each failure below was met in simulation while the blocks were designed. Sections 1
+to 3 come from the schematic netlists. The OTA figures come from the ``ota1`` and
+``ota2`` benches and from ``.noise`` decks of the OTA alone, the comparator figures from
+``comp``, ``thresholds`` and the whole-circuit ``mod`` bench, and the sum and clock
+figures from ``fsum`` and ``clkgen``, each run with ``signoff sim`` at the corner named.
+Section 4 covers the whole circuit, where each figure names its run and says whether
+integ1 was simulated from its schematic or from its extracted layout. The cause and the
+fix are given for each failure.
 
 1. OTA
 ======
@@ -64,6 +66,36 @@ The charge that the store capacitors took from the CMFB reference in each ph2 mo
 An LVT NMOS reset switch cannot conduct while the outputs sit near VDD. A PMOS half
 makes it a transmission gate.
 
+1.8 Held common mode off by 11 to 32 mV at the gain points at ss
+-----------------------------------------------------------------
+
+With the flash comparators and the fsum units on x2, the ``ota2`` bench at ss held
+the +-0.8 V gain points 11 mV (-20 C) and 32 mV (85 C) away from the clocked common
+mode, while the holds at zero output stayed within 4 mV. The held point was the
+clocked one in every other respect. The hold sources met 0.1 uV in six of their eight
+rounds, each flash preamplifier was in the state it had in the clocked run, and every
+OTA device stayed in saturation (the high-side PMOS cascode kept 0.16 V against a
+Vdsat of 0.09 V at 85 C). The clocked run was not settled. After the disturbance that
+the flash load puts on x2 at the start of ph2, ``cmfb`` was still falling by 13 uV per
+200 ns when it was read, and the held common-mode gain of about 4000 from ``cmfb``
+turned the remaining 8 uV into 31 mV. Without flash3 the error was 0.7 mV. In a copy
+of the deck with the clocks stopped in ph2, the output common mode moved by less than
+0.05 mV while ``cmfb`` settled within 1 us, and holds taken from that later instant
+agreed within 0.9 mV. The gain points are now held from the end of a ph2 stretched by
+one period and compared with the clocked common mode at the usual instant.
+
+1.9 Held common mode off by 10.2 mV in the integ1 bench at ff
+-------------------------------------------------------------
+
+The ``integ1`` bench on the extracted integ1 at ff and 85 C held its zero-output point
+10.2 mV from the clocked common mode, and printed no gain. Late in ph2 the trapezoidal
+solution alternated between two states from one 10 ns step to the next (sump 600244 and
+600264 uV, ``cmfb`` 543925.4 and 543927.5 uV), and the read fell on one of them. The
+alternation vanished with gear integration and after each source breakpoint, and the
+hold rounds met 0.1 uV, so the holds reproduced a state that was not at rest. The bench
+now stretches ph2 of its read cycles by one period, as in section 1.8, and every hold
+then agrees within 0.94 mV at tt, ss and ff.
+
 2. Comparator and sum node
 ==========================
 
@@ -92,8 +124,8 @@ With 12 um2 input devices (2.4 mV offset sigma) and a strong tail, the channel c
 that each comparator draws when ``lat`` rises moved the floating sum node while the
 other two comparators were still deciding. The ``mod`` run at tt gave stage-1 codes
 such as 101 and a residue error of 62%. Input devices of 2 um2 with a slower tail gave
-ordered codes and 3.7% at tt, at the cost of 5.2 mV of offset sigma, so the offset row
-stays open until the comparators get an isolated input stage.
+ordered codes and 3.7% at tt, at the cost of 5.2 mV of offset sigma. The preamplifier
+of section 2.6 removed the conflict.
 
 2.4 Offset from the latch load
 ------------------------------
@@ -106,11 +138,28 @@ now drives one identical buffer gate whatever the latch holds.
 ----------------------------------------------------------
 
 In the OTA benches the output common modes settle within 1 mV of 0.9 V, but in the
-whole circuit x1 sits 60 to 120 mV and x2 150 to 270 mV above it, and both move at
-each comparator decision. The startup row reads the full record length for this
-reason. The cause has not been isolated yet. The comparators' channel charge on x2
-and the sum node, and the switched load of ``fsum`` and ``integ2``, are the
-candidates.
+whole circuit x2's common mode jumped by +230 mV when ``lat`` fell and by -130 mV when
+it rose, and x1's dipped by 250 mV at each ph2 start. An integ2 deck with and without
+flash3 on x2 (tt, schematic) placed the x2 jumps on the flash comparators. With flash3
+the extremes of x2's common mode were 0.78 and 1.20 V, without it 0.84 and 0.94 V. The
+StrongARM input devices sat directly on x2 and on the floating sum node, and their
+channel charge came and went with ``lat``. The preamplifier of section 2.6 keeps the
+devices on x2 conducting at all times, so their channel charge no longer follows ``lat``. At -1 dBFS x2 now stays between 0.76 and
+1.03 V (``swing`` at tt, extracted integ1). The x1 dip is covered in section 4.3.
+
+2.6 Offset and kickback with a preamplifier
+-------------------------------------------
+
+Each comparator now has a continuously biased preamplifier of two crossed NMOS pairs,
+one pair taking the input and the other the reference taps, with 0.5 uA tails from the
+new ``vbn`` output of ``bias`` and 1 Mohm poly loads (gain about 5). The devices on the
+signal are 12 um2 again, which gives 2.16 mV of offset sigma over 8 samples at tt
+(``comp`` bench, schematic), and their channel charge no longer changes with ``lat``.
+The threshold errors fell to 0.04 to 0.09% on stage 1 and 0.05 to 0.11 mV on the flash
+at tt, ss and ff (``thresholds``), because each pair now balances signal against tap
+at equal common mode. With a StrongARM pair of W/L = 2 behind the preamplifier, the held
+state of a flash comparator flipped in whole-circuit runs while x2 swung across its
+threshold during ph2, so the StrongARM pair is W/L = 1/8. The twenty tails add 10 uA.
 
 3. Feedforward sum and clocks
 =============================
@@ -127,3 +176,106 @@ an LVT transmission gate.
 
 A 53 fF lead capacitor gave only 3.5 ns of ph1e lead at ff. A 76 fF capacitor gives
 4.7 ns.
+
+3.3 Sum weights moving with the capacitor corner
+------------------------------------------------
+
+C0, C1 and C2 of ``fsum`` were single capacitors of 81, 324 and 216 fF. Their
+perimeter share differs with size, so the weight of x1 moved from 3.95 to 4.07 between
+the capacitor corners. They are now 3, 12 and 8 units of 50 fF, and the weights read
+4.007 to 4.008 and 2.669 at tt, ss and ff (``fsum``).
+
+
+4. Whole circuit and first integrator
+=====================================
+
+4.1 Held input read after the bottom plates opened
+--------------------------------------------------
+
+The ``sampling`` bench read the held input 2.5 ns after the ph1 fall, when the bottom
+plates had already opened. Their channel charge moves the bottom plates, and the
+floating top plates follow by C/(C+Cp), so the voltage across the units changes while
+the top-plate charge that ph2 moves does not. That read gave 65.6 dB at tt, with a
+third harmonic that is absent between the ph1e and ph1 falls, where the same record read
+115 dB (schematic). The held input is now read at each ph1e fall, and the read fails if
+it would come after the next ph1 fall. ``sampling`` reads 103.2 dB at tt with the
+extracted integ1.
+
+4.2 Gain error of integ1 at ff
+------------------------------
+
+At ff the one-step fit of the ``mod`` record showed integ1 moving 1.0% less charge per
+volt than c1 = 1/2, linear to 65 uV, against 0.16% at tt. The cause is the MIM model's
+perimeter term. At the low capacitor corner the area term falls to 1.778 fF/um2 and the
+perimeter term to 0.03 fF/um (2.00 and 0.19 at typical), so the ratio of a 333 fF
+sampling unit to a single 2 pF Ci1 moved by -1.42% between tt and ff. Ci1 is now six
+units equal to the sampling units. The fitted gain error of the held input fell from
+-0.159% to -0.016% at tt and from -1.024% to -0.021% at ff, and the residue from 6.17
+to 0.48% at ff (schematic, ``mod`` at default tolerances).
+
+4.3 Bottom-plate common-mode dip at each ph2 start
+--------------------------------------------------
+
+x1's common mode dipped by 250 to 400 mV at each ph2 start. The bottom plates going to
+``vrefn`` connect through an NMOS in about 1 ns, while those going to ``vrefp`` went
+through a PMOS of W/L = 2/0.35 (4.6 kohm) in about 5 ns, so the plates' common mode
+fell for a few nanoseconds and the summing nodes and x1 with it. The PMOS switches are
+now W/L = 4/0.15 (about 990 ohm, against 955 ohm for the NMOS), and x1's common mode
+stays between 0.77 and 1.00 V instead of 0.55 and 0.97 V (tt, schematic).
+
+4.4 Residue read limited by the solver
+--------------------------------------
+
+At default tolerances the residue of a 60-cycle ``mod`` record at ss read 0.82%, and
+0.11% with ``reltol`` = 3e-4 and 0.09% with 1e-4. The difference is charge lost by the
+solver at each switching edge, not the circuit. ``mod`` runs at ``reltol`` = 3e-4, which
+doubles its CPU time. ``bypass`` = 1 speeds ``conv`` by about 1.2 times but raised the
+same ``mod`` record to 3.07%, so it is used in ``conv`` only, where the SNDR does not
+resolve that error.
+
+4.5 Noise referred through the wrong gain
+-----------------------------------------
+
+The first estimate divided the held ph2 network's output noise by Cs1/Ci1, which
+referred OTA 1's noise with a gain of about (Cs1 + Ci1 + Cp)/Cs1 = 3.3 and gave 75 to
+88 uV. The charge that the OTA's noise leaves in Ci1 when ph2e opens is Cs1 times the
+noise at the summing node. The ``noise`` bench now runs one ``.noise`` of integ1's own
+ph2 network, whose output is the voltage across the units plus Cpt/Cs1 of the top plate,
+swept until the density has fallen 40 dB below its plateau, integrated whole and divided
+by the OSR. The result is 32.8 to 37.3 uV at 85 C over tt, ss and ff (``noise``,
+extracted integ1).
+
+The referral was checked once with ``make noise-check`` at tt and 85 C. A seeded
+``trrandom`` source, sized from the ``.noise`` density at OTA 1's input (46.6 nV/rtHz),
+sits in series with that input in a 277-cycle transient of a schematic copy of integ1. The per-cycle change
+of the charge kept on the summing node over Cs1 read 145.8 uV rms against 142.1 uV
+predicted by the ``.noise`` of the same network, a referral error of 0.22 dB.
+
+4.6 x1 kicked outside its range at each ph2 start
+-------------------------------------------------
+
+At -1 dBFS the ``swing`` row reads 0.73 V at tt, 0.69 V at ss and 0.61 V at ff with the
+extracted integ1, against 0.4 V. x2 stays within 0.73 and 1.08 V, so x1 sets every
+figure. In the worst cycle at tt (schematic, 125.9 us, input at its negative peak,
+code d1 = d2 = 1) ph2e rose 2.5 ns before ph2, the 1 kohm reference switches moved the
+bottom plates from 0.36 to 1.52 V within about 1 ns, and sumn fell from 0.61 to 0.03 V
+and x1n from 0.69 to 0.16 V within 1.5 ns. x1n then recovered at 5.6 mV/ns, about
+5 uA into 0.9 pF, and settled after about 400 ns. The kick is capacitive and arrives
+before OTA 1 can answer, so a faster OTA only shortens it. Output capacitance, or a
+slower plate ramp with enough OTA current to follow it, makes it smaller.
+
+Three attempts were run on the schematic with ``swing`` at tt, and at ss and ff where
+tt passed. Attempt 1 doubled OTA 1's output branches (5 uA each way) and put eight
+333 fF units from each x1 to ground: 0.344 V at tt, 0.318 V at ss and 0.418 V at ff.
+Attempt 2 made the reference switches long and narrow (PMOS 0.42/1.4, NMOS 0.42/7) so
+the plates ramp over about 80 ns, kept the doubled branches and used five units to
+ground: 0.344 V at tt, but the held common mode of the ``noise`` bench then landed
+145 mV from the clocked one. Attempt 3 replaced the units to ground by three units
+across x1p and x1n, which leave the common mode unloaded: 0.346 V at tt, 0.356 V at ss
+and 0.296 V at ff. Its ``mod`` run at tt read 1.07% residue (0.52% before) and
+117.7 uW, and its ``noise`` estimate 29.5 uV at tt and 85 C.
+
+Attempt 3 is not drawn. Its longer NMOS switches do not fit the switch band of
+``layout/integ1.py``, the doubled output rows break the OTA's tap and well spacing, and
+the cross units need places in the array. The committed integ1 is therefore the one
+before these attempts, and the row stays in ``signoff/pending`` with its figures.

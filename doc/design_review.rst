@@ -10,8 +10,12 @@ MASH 2-0 Modulator: Review
 ===========
 
 The plan was reviewed before any block was designed, and a second reading added
-cases C1 to C3. Each finding that held is listed in the table below with the test or
-run that covers it. The status column gives the outcome of that test or run in the CI run of ``signoff run signoff/mash.toml`` on 2026-12-19, schematic netlists, and the unit tests of the same run. A miss stays listed as a miss.
+cases C1 to C3. The first landing of the circuit was reviewed in turn (R15 to R21), and
+a second reader corrected that plan (F1 to F5). Each finding that held is listed in the
+table below with the test or run that covers it. The status column gives what the last
+run of that test or bench showed: the unit tests, and ``signoff sim`` runs at tt, ss and
+ff on 2026-12-20 in which every bench that holds integ1 simulates its extracted layout.
+A miss stays listed as a miss.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +38,7 @@ run that covers it. The status column gives the outcome of that test or run in t
        plates first.
      - ``tests/test_residue.py`` (under 0.5% with the fix, over 5% nominal), then
        ``mod`` at tt, ss and ff.
-     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``
+     - Test passes. ``mod``: 0.52% at tt, 0.79% at ss, 1.04% at ff, met
    * - R2
      - The CMFB control node and the OTA inputs have no DC path, so .op parks them
        and .ac reads a saturated amplifier.
@@ -44,7 +48,7 @@ run that covers it. The status column gives the outcome of that test or run in t
        voltages.
      - ``ota1`` and ``ota2`` print ``cm_hold_error_mv`` at every corner and
        temperature (limit 10 mV, project row).
-     - ``cm_hold_error_mv`` 0.43 to 3.57 mV, met. The bench copy without the hold and the common-mode step were not run
+     - ``cm_hold_error_mv`` 0.40 to 6.98 mV over both OTAs, corners and temperatures, met. The bench copy without the hold and the common-mode step were not run
    * - R3
      - A 1024-sample SNDR with a rectangular or symmetric Hann window has a
        leakage floor near -67 dBc.
@@ -61,7 +65,7 @@ run that covers it. The status column gives the outcome of that test or run in t
      - The whole circuit's rate is measured on ``mod``, and each whole-circuit bench
        gets ``minutes`` of twice its measured time.
      - Section 3 of ``doc/performance.rst`` records the rate and each bench's CPU time.
-     - 60 cycles a CPU-minute on ``mod``, ``conv`` 19.3 to 28 CPU-minutes against 70 allowed, CI wall time 20 to 30 min
+     - @R4@
    * - R5
      - The sum node attenuates the signal about 8 times but not a comparator's
        offset, so a 10 mV comparator moves the stage-1 thresholds by 9%.
@@ -69,7 +73,7 @@ run that covers it. The status column gives the outcome of that test or run in t
      - Comparator offset of 3 mV or less (one sigma), drawn by the model from the
        comparator's mismatch run.
      - ``comp`` at tt with 8 mismatch samples, ``comp_offset`` row (sigma).
-     - 5.20 mV sigma at tt, a miss listed in ``signoff/pending``
+     - 2.16 mV sigma over 8 samples at tt, met
    * - R6
      - The noise estimate was low, and adding 4kT/C to a .noise of the ph2 network
        counts the switches twice.
@@ -78,7 +82,7 @@ run that covers it. The status column gives the outcome of that test or run in t
        from 20 Hz to 8 kHz, stage-2 terms shaped, each printed.
      - ``noise`` at 85 C prints each term and the hand kT/C value beside the
        simulated one.
-     - Each term printed at 85 C. kT/C term 17.59 uV at tt for 0.998 pF, hand value 17.58 uV for 1 pF. Total 75 to 88 uV, a miss listed
+     - Each term printed at 85 C. kT/C term 17.59 uV at tt for 0.998 pF, hand value 17.58 uV for 1 pF. Total 32.8 to 37.3 uV, met
    * - R7
      - A 100-cycle start-up record is shorter than the 200 us limit, and a failed
        measure keeps a stale value.
@@ -92,21 +96,21 @@ run that covers it. The status column gives the outcome of that test or run in t
      - minor
      - Added to the budget and to ``mod.power_uw``.
      - ``power`` row at tt.
-     - 89.8 uW at tt, met
+     - 112.6 uW at tt, met
    * - R9
      - ``pfet_01v8`` 40/2 um needs 1.17 V of gate-source voltage at ss and -20 C, so
        the input pair cannot bias at VCMI = 0.6 V from 1.71 V.
      - serious
      - Input pair ``pfet_01v8_lvt``.
      - ``ota1`` and ``ota2`` at ss print ``tail_vds_v``.
-     - ``tail_vds_v`` 0.406 V at ss and -20 C, met
+     - ``tail_vds_v`` 0.405 V (OTA 1) and 0.403 V (OTA 2) at ss and -20 C, met
    * - R10
      - With ideal integrators as the reference, 60 dB of OTA gain alone reads 2.7 to
        4.1% of an LSB on the residue row.
      - serious
      - Each OTA designed for 66 dB or more of loaded gain.
      - ``residue`` at tt, ss and ff beside ``ota1.gain_db`` and ``ota2.gain_db``.
-     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``0
+     - ``ota1.gain_db`` and ``ota2.gain_db`` 68.1 to 71.1 dB. Residue 0.52% at tt, 0.79% at ss, 1.04% at ff, met
    * - R11
      - The agreement row with the model's noise on misses 5% in 41% of seeds.
      - serious
@@ -118,7 +122,7 @@ run that covers it. The status column gives the outcome of that test or run in t
      - moderate
      - 128 cycles discarded in a 1152-cycle record.
      - ``conv`` at tt.
-     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``2
+     - @CONV@
    * - R13
      - A standard 1/2 um input gate has 166 kohm at ss and -20 C, and its tracking
        held the samples to 80 dB SNDR.
@@ -126,14 +130,14 @@ run that covers it. The status column gives the outcome of that test or run in t
      - LVT input gates sized for 95 dB of held-sample SNDR at ss and -20 C, and a
        project row at every corner.
      - ``sampling`` at tt, ss and ff (``sampling`` row, 95 dB).
-     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``3
+     - ``sampling``: 103.2 dB at tt, 96.9 dB at ss, 105.3 dB at ff, met
    * - R14
      - A supply ramp under references that are already up forward-biases the PMOS
        switches' wells.
      - minor
      - Every source ramps with the supply, and the clock starts after the ramp.
      - ``startup`` at tt, ss and ff.
-     - Test passes. ``mod``: 3.69% at tt, 3.72% at ss, 5.90% at ff, a miss at ff listed in ``signoff/pending``4
+     - ``startup``: 20.5 us at tt, 28.1 us at ss, 21.7 us at ff, met
    * - C1
      - Each OTA's loop is faster in ph1, where Cs1 is off its input, so a margin of
        56 degrees in ph2 can be 45 degrees in ph1.
@@ -141,7 +145,7 @@ run that covers it. The status column gives the outcome of that test or run in t
      - The OTA benches also measure both margins with the ph1 connections.
      - ``ota1`` and ``ota2`` print ``pm_dm_ph1_deg`` and ``pm_cm_ph1_deg`` under
        project rows of 55 degrees.
-     - 74.4 to 104.7 degrees, met
+     - 78.5 to 106.5 degrees, met
    * - C2
      - An ideal-NTF reference run without the level trims hides 3.7 dB of leakage
        behind the trim gap row.
@@ -156,3 +160,101 @@ run that covers it. The status column gives the outcome of that test or run in t
      - The x2 error is divided by c1*c2 times the stage-1 LSB, 375 mV differential.
      - ``tests/test_residue.py``: 3.75 mV rms at x2 reads 1.0%.
      - Test passes
+   * - R15
+     - ``sampling`` read the held sample 2.5 ns after the ph1 fall, after the bottom
+       plates had opened, and read 65.6 dB at tt where the charge that ph2 moves gives
+       115 dB.
+     - serious
+     - The held input is read at each ph1e fall, and a read after the next ph1 fall
+       fails.
+     - ``tests/test_read_instants.py`` (a planted step after the ph1 fall is not read,
+       a late read fails), then ``sampling`` at tt, ss and ff.
+     - Tests pass. ``sampling``: 103.2 dB at tt, 96.9 dB at ss, 105.3 dB at ff, met
+   * - R16
+     - The residue at tt was a slow drift of x2, and at ff integ1 moved 1.0% less
+       charge per volt than c1 = 1/2.
+     - serious
+     - Held input across the units at the ph1e fall. Ci1 built of six sampling units,
+       because the MIM perimeter term moved a single 2 pF Ci1 against the 333 fF units
+       by 1.42% between tt and ff. ``mod`` prints the one-step fit.
+     - ``tests/test_read_instants.py`` (0.5 ns of read skew moves the figure, planted
+       gain errors of either sign are found), ``mod`` at tt, ss and ff.
+     - Tests pass. Fitted held-input gain error -0.017% at tt, -0.025% at ss, -0.022% at
+       ff. Residue 0.52%, 0.79% and 1.04%, met
+   * - R17
+     - The noise estimate referred OTA 1's noise through a gain of about 3.3.
+     - serious
+     - One ``.noise`` of integ1's own ph2 network, its output the voltage across the
+       units plus Cpt/Cs1 of the top plate, integrated whole and divided by the OSR.
+     - ``noise`` at tt, ss and ff at 85 C, ``make noise-check`` (seeded transient),
+       ``tests/test_noise.py``.
+     - Tests pass. ``noise``: 35.0 uV at tt, 32.8 uV at ss, 37.3 uV at ff, met. The
+       seeded transient at tt read 145.8 uV against 142.1 uV predicted (0.22 dB)
+   * - R18
+     - x2's common mode jumped with ``lat`` (the flash inputs), x1's dipped at each
+       ph2 start, and the start-up row read inside switching edges.
+     - serious
+     - Preamplified comparators, matched reference switches, start-up read 10 ns
+       before each ph1e and ph2e fall.
+     - ``startup`` at tt, ss and ff, an integ2 deck with and without flash3, ``swing``.
+     - ``startup`` 20.5 to 28.1 us, met. x2 stays within 0.73 to 1.08 V at -1 dBFS
+       over tt, ss and ff. x1 is covered by F5
+   * - R19
+     - The OTA and noise benches loaded the OTAs with stale copies of the network.
+     - moderate
+     - ``benches/next_stage.inc`` loads each OTA with its real next-stage cells, and
+       ``benches/hold.inc`` holds the hold procedure for every deck.
+     - ``ota1``, ``ota2`` and ``noise`` at tt, ss and ff.
+     - Every OTA and noise row met at tt, ss and ff
+   * - R20
+     - The review table carried R10's status in the rows R10, R12, R13 and R14.
+     - moderate
+     - Each status is what the last run showed.
+     - Reading this table against the runs named in the introduction.
+     - Every status cell rewritten from those runs
+   * - R21
+     - ``mod`` took 2 to 3 times the recorded CPU time, and ``make check`` stopped at
+       the missing pytest on a fresh machine.
+     - serious
+     - Rate measured on this machine with its processor recorded, ``minutes`` set from
+       it, and ``make test`` installs ``requirements.txt``.
+     - The CI run's bench times in ``doc/performance.rst``, ``.ci/run`` on a fresh
+       clone with an empty HOME.
+     - @R21@
+   * - F1
+     - Reading the change of x1 per cycle counts the OTA's instantaneous noise twice.
+     - serious
+     - The check reads the charge kept on the summing node, differenced per cycle and
+       divided by Cs1.
+     - ``make noise-check`` at tt and 85 C.
+     - 145.8 uV read against 142.1 uV predicted, 0.22 dB
+   * - F2
+     - Switch noise was not referred through the summing node, and stopping the sweep
+       at ten times the loop bandwidth dropped aliased switch noise.
+     - serious
+     - The sweep runs until the density is 40 dB below its plateau, and the estimate
+       fails when it does not.
+     - ``noise`` at tt, ss and ff at 85 C, ``tests/test_noise.py``.
+     - Tests pass. The density ends 53.4 to 58.1 dB below its plateau, met
+   * - F3
+     - A hold on an unlabelled inner net of the extracted integ1 makes a dangling node.
+     - moderate
+     - ``sump``, ``sumn``, ``cmfb`` and the plates are labelled on metal in the top cell,
+       and the ``integ1`` bench fails when the held common mode is over 10 mV from the
+       clocked one.
+     - ``integ1`` bench at tt, ss and ff, the planted layout fault
+       ``tests/faults/unit_wires_shorted.patch`` (caught by LVS).
+     - ``integ1_gain`` 67.2 to 71.2 dB on the extracted integ1 at tt, ss and ff, every hold within 0.94 mV, met. The planted fault: @LVSFAULT@
+   * - F4
+     - At the measured rate ``conv`` could pass CI's 120-minute stop.
+     - moderate
+     - No bench's ``minutes`` reaches 120. The mismatch residue and the crossed corners
+       are make targets recorded in ``doc/corners.rst``.
+     - The CI run's bench times in ``doc/performance.rst``.
+     - @F4@
+   * - F5
+     - The DAC step at each ph2 start takes x1 outside VCM +- 0.4 V at -1 dBFS.
+     - moderate
+     - Project row ``swing``, every OTA output within VCM +- 0.4 V after reset.
+     - ``swing`` at tt, ss and ff.
+     - ``swing``: 0.73 V at tt, 0.69 V at ss, 0.61 V at ff, a miss listed in ``signoff/pending``. Three attempts are recorded in ``doc/design_notes.rst``, section 4.6

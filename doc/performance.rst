@@ -6,67 +6,50 @@
 MASH 2-0 Modulator: Simulation Cost
 =========================================
 
-1. Whole-circuit rate
+1. Machine
+==========
+
+Every time below was measured on one machine, an Intel Xeon Processor at 2.00 GHz
+(as ``/proc/cpuinfo`` names it) with 8 virtual cores and 23 GiB of memory, under KVM.
+Each ngspice run uses one thread. Times read while other runs shared the machine are
+marked as such, because a loaded machine gave 55 to 90% of a core to each run.
+
+2. Whole-circuit rate
 =====================
 
-The whole circuit holds 546 MOSFETs, 290 of them in the ten comparators, and device
-evaluation takes about 80% of the CPU time. Its rate was
-measured with ``signoff sim signoff/mash.toml mod --corner tt`` (160 cycles) on one
-thread, while other simulations ran on the same machine.
+The whole circuit holds about 590 MOSFETs, 330 of them in the ten comparators with
+their preamplifiers, and every bench that holds integ1 simulates its extracted
+netlist, which costs about a fifth more than its schematic. The solver settings of the
+whole-circuit decks were chosen on ``mod`` records of 12 to 60 cycles at tt.
 
-.. list-table:: Solver settings against the rate (12 cycles, schematic, tt)
+.. list-table:: Solver settings against the rate (schematic, tt)
    :header-rows: 1
 
    * - Settings
-     - Iterations a cycle
-     - Cycles per CPU-minute
+     - Effect
    * - gear, 20 ns step cap
-     - 1980
-     - 14
-   * - trapezoidal, 20 ns step cap
-     - 1190
-     - 24
+     - 1980 iterations a cycle
    * - trapezoidal, 100 ns step cap, KLU
-     - 1030
-     - 45 to 60
+     - about 1000 iterations a cycle, twice as fast
+   * - ``bypass`` = 1
+     - 1.2 times faster, residue of a 60-cycle record 3.07% instead of 0.82%
+   * - ``reltol`` = 3e-4
+     - twice as slow, residue 0.11% instead of 0.82%
+   * - ``reltol`` = 3e-3, or ``trtol`` = 10 with ``reltol`` = 1.5e-3
+     - x2 ran to the rails, not usable
+   * - ``trtol``, ``abstol``, ``itl4``, ``xmu``, extra comparator capacitance
+     - no real change in iterations
 
-The whole-circuit decks use the last row. The ``mod`` run of 160 cycles took
-2.7 CPU-minutes at tt (about 60 cycles a minute), so ``conv`` at 1160 cycles needs
-about 23 CPU-minutes alone, and took 19.3 to 28 in the CI runs. Each whole-circuit bench has ``minutes`` of about twice
-its measured time with margin for a loaded machine: 12 for ``mod`` and ``startup``
-and 70 for ``conv``.
+``mod`` runs at ``reltol`` = 3e-4 because its residue needs it, ``conv`` with
+``bypass`` = 1 because its SNDR does not resolve the difference, and ``startup`` and
+``swing`` at the defaults.
 
-2. Bench times
+3. Bench times
 ==============
 
-The times below are CPU times of single ``signoff sim`` runs at tt, including about
-2 s of model loading.
+@TIMES@
 
-.. list-table:: CPU time per run
-   :header-rows: 1
-
-   * - Bench
-     - CPU time
-   * - ota1, ota2 (two temperatures)
-     - 54 to 72 s
-   * - noise
-     - 17 s
-   * - sampling (266 cycles, reltol 1e-4)
-     - 6.4 min
-   * - comp (one mismatch sample)
-     - 5 s
-   * - thresholds
-     - 79 to 87 s
-   * - clkgen, bias, fsum
-     - 3 to 10 s
-   * - mod, startup (160 cycles)
-     - 2.7 min
-   * - conv (1160 cycles)
-     - 19.3 to 28 min
-
-3. Sign-off run
+4. Sign-off run
 ===============
 
-Two CI runs of ``make check`` on 2026-12-19, of the same circuits, took 1214 s and
-1767 s of wall time on eight cores, with ``conv`` as the long pole (19.3 and about 28
-CPU-minutes, with the same result). The planted OTA fault took 52 and 61 s.
+@CI@

@@ -53,10 +53,28 @@ def emit(name, value):
 # Benches
 # -----------------------------------------------------------------------------
 
+def held_instants(table, options, count):
+    """Instants where the held input is read: each ph1e fall plus the read delay.
+
+    The top plates open at the ph1e fall, and the charge that ph2 moves is fixed
+    from then on. The bottom plates open at the next ph1 fall, after which their
+    channel charge moves the voltage across the units but not that charge, so
+    every read must come before it.
+    """
+    falls = pick(edges(table, "ph1e", options.vdd, rising=False), options.discard, count)
+    instants = falls + options.hold_delay
+    closes = edges(table, "ph1", options.vdd, rising=False)
+    following = np.searchsorted(closes, falls, side="right")
+    if np.any(following >= closes.size):
+        raise MeasureError("a read cycle has no ph1 fall after its ph1e fall")
+    if np.any(instants >= closes[following]):
+        raise MeasureError("the held input would be read after the bottom plates open")
+    return instants
+
+
 def sampling(folder, options):
     table = waves.read(folder / "sampling.dat")
-    falls = pick(edges(table, "ph1", options.vdd, rising=False), options.discard, options.samples)
-    held = waves.sample(table["time"], waves.column(table, "held"), falls + options.hold_delay)
+    held = waves.sample(table["time"], waves.column(table, "held"), held_instants(table, options, options.samples))
     emit("held_sndr_db", spectrum.sndr_db(held, options.tone_bin, options.samples // 2))
     emit("held_amplitude_v", np.sqrt(2) * np.std(held))
 
@@ -79,67 +97,96 @@ def conv(folder, options):
 def mod(folder, options):
     table = waves.read(folder / "mod.dat")
     time = table["time"]
-    falls = pick(edges(table, "ph1e", options.vdd, rising=False), options.discard, options.cycles)
+    instants = held_instants(table, options, options.cycles)
     ends = waves.crossings(time, waves.column(table, "ph2"), options.vdd / 2, rising=False)
-    ends = np.array([ends[ends > fall][0] if np.any(ends > fall) else np.nan for fall in falls])
+    ends = np.array([ends[ends > instant][0] if np.any(ends > instant) else np.nan for instant in instants])
     if np.isnan(ends).any():
         raise MeasureError("a scored cycle has no end of ph2")
-    bits, undecided = bits_at(table, ["d1", "d2", "d3"], (falls + ends) / 2, options.vdd)
+    bits, undecided = bits_at(table, ["d1", "d2", "d3"], (instants + ends) / 2, options.vdd)
     level = combine.stage1_level(bits)
     columns = {name: waves.column(table, name) for name in ("held", "vref", "x1", "x2")}
-    held = waves.sample(time, columns["held"], falls)
+    held = waves.sample(time, columns["held"], instants)
     reference = waves.sample(time, columns["vref"], ends)
-    x1 = waves.sample(time, columns["x1"], falls)
-    x2 = waves.sample(time, columns["x2"], falls)
+    x1 = waves.sample(time, columns["x1"], instants)
+    x2 = waves.sample(time, columns["x2"], instants)
     error, offset = residue.residue_error(held, level, reference, x1, x2)
     emit("residue_error_pct", error)
     emit("residue_offset_uv", offset * 1e6)
+    for name, value in residue.one_step_fit(held, level, reference, x1, x2).items():
+        emit(name, value)
     emit("x2_rms_mv", 1e3 * np.sqrt(np.mean(x2 ** 2)))
     emit("undecided_codes", undecided)
     sources = {name: (waves.column(table, f"v_{name}"), waves.column(table, f"i_{name}")) for name in options.sources}
-    drawn = power.mean_power(time, sources, falls[0], falls[-1])
+    drawn = power.mean_power(time, sources, instants[0], instants[-1])
     emit("power_uw", 1e6 * (drawn + options.vdd * options.bias_ua * 1e-6))
+
+
+def settled_instants(table, options):
+    """Instants 10 ns ahead of each ph1e and ph2e fall, where the common modes are settled."""
+    falls = [waves.crossings(table["time"], waves.column(table, name), options.vdd / 2, rising=False) for name in ("ph1e", "ph2e")]
+    instants = np.sort(np.concatenate(falls)) - options.lead
+    instants = instants[instants >= table["time"][0]]
+    if instants.size < 2:
+        raise MeasureError("the record holds fewer than two ph1e or ph2e falls")
+    return instants
 
 
 def startup_bench(folder, options):
     table = waves.read(folder / "startup.dat")
-    time = table["time"]
-    settled = startup.settle_time(time, [waves.column(table, "cm1"), waves.column(table, "cm2")], options.vcm, options.band)
+    instants = settled_instants(table, options)
+    levels = [waves.sample(table["time"], waves.column(table, name), instants) for name in ("cm1", "cm2")]
+    settled = startup.settle_time(instants, levels, options.vcm, options.band, table["time"][-1])
     emit("settle_us", 1e6 * settled)
+
+
+def swing(folder, options):
+    """Largest distance of any OTA output from VCM at any instant after the reset."""
+    table = waves.read(folder / "swing.dat")
+    time = table["time"]
+    release = waves.crossings(time, waves.column(table, "rst"), options.vdd / 2, rising=False)
+    if release.size != 1:
+        raise MeasureError(f"rst falls {release.size} times in the record, not once")
+    after = time > release[0]
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the record ends at the release of rst")
+    for name in ("x1p", "x1n", "x2p", "x2n"):
+        emit(f"{name}_low_v", float(np.min(waves.column(table, name)[after])))
+        emit(f"{name}_high_v", float(np.max(waves.column(table, name)[after])))
+    distance = max(float(np.max(np.abs(waves.column(table, name)[after] - options.vcm))) for name in ("x1p", "x1n", "x2p", "x2n"))
+    emit("excursion_v", distance)
 
 
 def noise_bench(folder, options):
     """Input-referred in-band noise estimate of the modulator, each term printed in uV.
 
-    The loop bandwidth is read where the output noise density of the ph2 network
-    falls 3 dB below its plateau, and the sampled term is integrated to ten times it.
+    The spectrum is that of the charge leaving integ1's units when ph2e opens, over
+    Cs1, so it is referred to the input already. The whole sweep is sampled once a
+    cycle and one part in OSR of it lands in band. Its part from 20 Hz to 8 kHz is
+    the flicker term, which counts the in-band white noise a second time.
     """
-    spectrum_table = waves.read(folder / "noise.dat", scale="frequency")
-    frequency = spectrum_table["frequency"]
-    density, gain = waves.column(spectrum_table, "density"), waves.column(spectrum_table, "gain")
-    sampling_cap = float(np.interp(1e6, frequency, waves.column(spectrum_table, "sampling_cap")))
-    midband = float(np.interp(options.midband_hz, frequency, gain))
-    plateau = float(np.interp(options.plateau_hz, frequency, density))
-    below = np.nonzero((frequency > options.plateau_hz) & (density < plateau / np.sqrt(2)))[0]
-    if below.size == 0:
-        raise MeasureError("the output noise density never falls 3 dB below its plateau")
-    bandwidth = float(frequency[below[0]])
-    ceiling = min(10 * bandwidth, frequency[-1])
+    table = waves.read(folder / "noise.dat", scale="frequency")
+    frequency, density = table["frequency"], waves.column(table, "density")
+    sampling_cap = noise.one_value(waves.column(table, "cap"), "cap")
+    top_ratio = noise.one_value(waves.column(table, "ratio"), "ratio")
+    rolloff = noise.rolloff_db(frequency, density, noise.BAND_HZ)
+    if rolloff < options.rolloff_db:
+        raise MeasureError(f"the density ends {rolloff:.1f} dB below its plateau, short of {options.rolloff_db:g} dB")
     terms = {
         "ktc_uv": noise.ktc_inband(sampling_cap, options.temp, noise.OSR),
-        "ph2_uv": noise.sampled_inband(noise.integrate(frequency, density, noise.BAND_HZ, ceiling), midband, noise.OSR),
-        "flicker_uv": noise.integrate(frequency, density / gain, noise.LOW_HZ, noise.BAND_HZ),
+        "ph2_uv": noise.sampled_inband(noise.integrate(frequency, density, frequency[0], frequency[-1]), noise.OSR),
+        "flicker_uv": noise.integrate(frequency, density, noise.LOW_HZ, noise.BAND_HZ),
         "stage2_uv": noise.stage2_inband(sampling_cap * noise.CS2_OVER_CS1, options.temp),
     }
     for name, value in terms.items():
         emit(name, 1e6 * value)
     emit("ktc_hand_uv", 1e6 * noise.ktc_inband(1e-12, options.temp, noise.OSR))
     emit("sampling_cap_pf", 1e12 * sampling_cap)
-    emit("bandwidth_mhz", bandwidth / 1e6)
+    emit("top_parasitic_ratio", top_ratio)
+    emit("rolloff_db", rolloff)
     emit("vin_uvrms", 1e6 * noise.total(terms.values()))
 
 
-BENCHES = {"noise": noise_bench, "sampling": sampling, "conv": conv, "mod": mod, "startup": startup_bench}
+BENCHES = {"noise": noise_bench, "sampling": sampling, "conv": conv, "mod": mod, "startup": startup_bench, "swing": swing}
 
 
 def parser():
@@ -151,14 +198,14 @@ def parser():
     top.add_argument("--samples", type=int, default=1024)
     top.add_argument("--cycles", type=int, default=144)
     top.add_argument("--tone-bin", type=int, default=3)
-    top.add_argument("--hold-delay", type=float, default=2e-9)
+    top.add_argument("--hold-delay", type=float, default=0.0)
+    top.add_argument("--lead", type=float, default=10e-9)
     top.add_argument("--bias-ua", type=float, default=5.0)
     top.add_argument("--sources", nargs="+", default=["vdd", "vrefp", "vrefn", "vcm", "vcmi"])
     top.add_argument("--vcm", type=float, default=0.9)
     top.add_argument("--band", type=float, default=0.05)
     top.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
-    top.add_argument("--midband-hz", type=float, default=10e3)
-    top.add_argument("--plateau-hz", type=float, default=100e3)
+    top.add_argument("--rolloff-db", type=float, default=noise.ROLLOFF_DB)
     return top
 
 

@@ -19,18 +19,32 @@ def table_rows(text):
     return rows
 
 
+def merged(tables):
+    """One table of the rows of several, which must share one header."""
+    first = table_rows(tables[0])
+    rows = list(first)
+    for text in tables[1:]:
+        more = table_rows(text)
+        if more[0] != first[0]:
+            raise ValueError("the tables do not share one header")
+        rows.extend(more[2:])
+    return rows
+
+
 def render(rows, run):
     header, rule, body = rows[0], rows[1], rows[2:]
-    intro = (f"The table below is copied from `spec/table.md` of {run}. Every figure comes from "
-             "the schematic netlists (no block is drawn yet), and a row's Where column names the "
-             "corner and conditions of its worst value. Rows that are not met are listed, with "
-             "their reasons, in `signoff/pending`.")
+    intro = (f"The table below is copied from the `spec/table.md` files of {run}. The benches "
+             "that hold integ1 (sampling, mod, conv, startup, swing, noise and the integ1 gain "
+             "bench) simulate its netlist extracted from the drawn layout, with every other "
+             "block on its schematic, and the other benches simulate schematics only. A row's "
+             "Where column names the corner and conditions of its worst value. Rows that are "
+             "not met are listed, with their reasons, in `signoff/pending`.")
     return "\n".join([textwrap.fill(intro, 88), "", header, rule, *body])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("table", type=Path)
+    parser.add_argument("tables", type=Path, nargs="+")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--run", required=True, help="words that name the run, e.g. 'signoff run on 2026-12-19'")
     options = parser.parse_args(argv)
@@ -38,7 +52,7 @@ def main(argv=None):
     if START not in readme or END not in readme:
         print(f"{options.readme} has no results markers", file=sys.stderr)
         return 1
-    block = f"{START}\n{render(table_rows(options.table.read_text()), options.run)}\n{END}"
+    block = f"{START}\n{render(merged([table.read_text() for table in options.tables]), options.run)}\n{END}"
     options.readme.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, readme, flags=re.S))
     return 0
 

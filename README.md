@@ -72,25 +72,36 @@ worst value. Rows that are not met are listed, with their reasons, in `signoff/p
 
 ## 2. Use
 
-Two commands serve day to day. The first runs the whole circuit on transistors at the
-typical corner on its default stimulus (a -3 dBFS tone at 1.5 kHz) and prints its SNDR.
-The second runs the unit tests of the measurement code and then `signoff run`, whole,
-on every configuration in `signoff/`.
+Two commands serve day to day. The first draws integ1 and runs the whole circuit on
+transistors at the typical corner on its default stimulus (a -3 dBFS tone at 1.5 kHz)
+and prints its SNDR. The second installs the Python packages of `requirements.txt`,
+draws integ1, runs the unit tests of the measurement code and then `signoff run`,
+whole, on every configuration in `signoff/`.
 
 ```
 make sim
 make check
 ```
 
-`make bench BENCH=ota1 CORNER=ss` runs one bench at one corner.
+The targets below are for design work and for the records that are too long for CI.
+Their results are written into `doc/`.
+
+| Target | What it runs |
+|---|---|
+| `make bench BENCH=ota1 CORNER=ss` | One bench at one corner |
+| `make layout` | `layout/integ1.py`, which writes `build/layout/integ1.gds` |
+| `make crossed` | Each block's shortest bench at the crossed corners of `sweeps/corners.toml` |
+| `make mismatch` | The residue of the whole circuit over four mismatch samples at typical |
+| `make noise-check CORNER=tt` | The seeded-transient check of the noise estimate's referral, at 85 C |
 
 ## 3. Tools
 
 The project needs `signoff`, the sign-off command of this machine, together with
-ngspice and the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in
-`requirements.txt`. The last line of `signoff run` is its verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-listed in `signoff/pending`, each row with its reason and best figure.
+ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK
+under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. The last line
+of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, each row with its
+reason and best figure.
 
 ## 4. Layout of the repository
 
@@ -99,8 +110,10 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, kit devices only |
+| `layout/` | The drawing script of integ1 |
 | `benches/` | ngspice testbenches, one for each row of the specification |
 | `mash/` | Measurement code (SNDR, MASH combination, residue rebuild, power, noise) |
 | `tests/` | Unit tests of the measurement code, planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `doc/` | Datasheet, design review, design notes and performance records |
+| `signoff/` | Sign-off configurations, locked limits and the pending list |
+| `sweeps/` | Configurations of the crossed-corner and mismatch sweeps |
+| `doc/` | Design review, design notes, corner records, performance records and the layout plot |
