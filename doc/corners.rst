@@ -121,7 +121,28 @@ read at tt. ``conv`` runs at tt only, and ``integ1_gain`` is in section 2.
 The figures below compare the same benches with integ1 from its schematic (``signoff
 sim ... --schematic``) and from its extracted layout, at tt.
 
-@EXTRACTED@
+.. list-table:: Schematic against extracted integ1, tt
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Residue, % of LSB (``mod``)
+     - 0.53
+     - 0.52
+   * - Power, uW (``mod``)
+     - 109.0
+     - 112.6
+   * - Held-sample SNDR, dB (``sampling``)
+     - 109.3
+     - 103.2
+   * - OTA 1 loaded gain at -20 C and 85 C, dB (``integ1``)
+     - 70.9, 70.3
+     - 71.0, 69.8
+
+In the netlist extracted by ``signoff run signoff/integ1.toml``, the wiring adds 44 fF to each summing node, 13 fF to each top-plate net and
+75 to 77 fF to each output, and its couplings move c1 by +0.005%. The held samples lose
+6 dB of SNDR with the wiring, and still hold 95 dB with a margin of 1.9 dB at ss.
 
 3. Crossed corners
 ==================
@@ -179,9 +200,104 @@ corners, and the passives against the transistors.
      - 27 C
      - typical
 
-@CROSSED@
+The runs were made with the two ``signoff sim`` commands of ``make crossed`` on
+2026-12-20. Six of them ran at the lowest priority while CI had the machine and stopped
+at their 30-minute limit before they had a figure (``ota2`` at ss_hot and ff_hot_lv,
+``integ1`` at ss_cold_lowrc). They were run again at normal priority, and the table
+counts the repeated runs. The OTA and ``integ1`` rows ran at -20 C and 85 C at every
+crossing, and ``noise`` at 85 C. Every bench that holds integ1 simulated its extracted
+netlist.
+
+.. list-table:: Range of each bench's figures over the eight crossings
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Outcome
+   * - ``ota1``
+     - gain 66.6 to 71.5 dB, margins 78.5 deg or more, held common mode 1.54 mV or less
+     - met
+   * - ``ota2``
+     - gain 66.6 to 71.5 dB, margins 85.0 deg or more, held common mode 6.98 mV or less
+     - met
+   * - ``integ1`` (extracted)
+     - gain 65.8 to 71.6 dB, every hold within 1.3 mV
+     - met
+   * - ``noise``
+     - 32.9 to 37.3 uV
+     - met
+   * - ``comp``
+     - offset without mismatch under 0.05 mV, decision 4.0 to 9.1 ns
+     - no row (the offset row is a mismatch row at tt)
+   * - ``thresholds``
+     - 0.027 to 0.077% on stage 1, 0.050 to 0.087 mV on the flash
+     - met
+   * - ``bias``
+     - 2.007 to 2.016 uA
+     - met
+   * - ``fsum``
+     - weights 3.998 to 4.010 and 2.667 to 2.670
+     - met
+   * - ``clkgen``
+     - non-overlap 4.36 ns at ff_cold, 5.99 to 9.72 ns elsewhere; ph1e and ph2e leads
+       4.73 ns or more
+     - missed at ff_cold
+   * - ``swing``
+     - 0.55 V (ff_cold) to 0.73 V (ss_hot)
+     - missed at every crossing
+
+Two rows failed. The clock non-overlap falls to 4.36 ns at ff, 1.89 V and -20 C against
+its 5 ns row, because the delay elements of ``clkgen`` are fastest there. The clocks
+still do not overlap. The ``swing`` row misses at every crossing, as it does at the
+signed-off corners (section 4.6 of the design notes). Neither is mended yet, and both
+cases are listed in ``signoff/pending`` under the key ``crossed``.
 
 4. Mismatch
 ===========
 
-@MISMATCH@
+The residue of the whole circuit was run at tt over four fixed-seed mismatch samples
+with ``make mismatch`` on 2026-12-20, outside CI, with the extracted integ1 (the run
+without mismatch is printed beside them). The residue row allows 4%.
+
+.. list-table:: Residue over mismatch samples, tt
+   :header-rows: 1
+
+   * - Sample
+     - Residue, % of LSB
+     - Fitted offset, uV
+     - x1 one-step rms, one DAC coefficient, uV
+     - x1 one-step rms, a coefficient per unit, uV
+   * - none
+     - 0.52
+     - 3
+     - 19.5
+     - 18.9
+   * - 1
+     - 1.54
+     - 1054
+     - 90.3
+     - 20.6
+   * - 2
+     - 4.99, missed
+     - 816
+     - 36.3
+     - 19.7
+   * - 3
+     - 2.98
+     - 1481
+     - 59.1
+     - 17.5
+   * - 4
+     - 10.22, missed
+     - -1715
+     - 45.0
+     - 15.4
+
+Two of the four samples miss the row. Fitting each DAC unit's own coefficient to x1's
+steps brings the residual back to the level of the run without mismatch, so the units'
+mismatch is what the single DAC coefficient of the printed fit cannot follow. It does not
+track the residue, though, because sample 1 has the largest unit error and the smallest
+residue. The offsets of the two OTAs, which one fitted input offset cannot absorb
+together, are the next candidate. The cause is not isolated, and the case is listed in
+``signoff/pending``. The per-unit fit was run once on the recorded ``mod.dat`` files and
+is not part of the project's measurement code.

@@ -186,6 +186,14 @@ the capacitor corners. They are now 3, 12 and 8 units of 50 fF, and the weights 
 4.007 to 4.008 and 2.669 at tt, ss and ff (``fsum``).
 
 
+3.4 Short non-overlap at ff and -20 C
+-------------------------------------
+
+At the crossing ff_cold (ff, 1.89 V, -20 C) of ``make crossed`` the gap between ph1
+and ph2 is 4.36 ns against the 5 ns row, and 5.01 ns at the signed-off ff corner. The
+delay elements of ``clkgen`` are fastest there. The clocks still do not overlap. No fix
+has been made yet, and the case is listed in ``signoff/pending``.
+
 4. Whole circuit and first integrator
 =====================================
 
@@ -279,3 +287,14 @@ Attempt 3 is not drawn. Its longer NMOS switches do not fit the switch band of
 ``layout/integ1.py``, the doubled output rows break the OTA's tap and well spacing, and
 the cross units need places in the array. The committed integ1 is therefore the one
 before these attempts, and the row stays in ``signoff/pending`` with its figures.
+
+At the eight crossings of ``make crossed`` the row reads 0.55 to 0.73 V, so the kick
+does not depend on the corner.
+
+4.7 Residue over mismatch samples
+---------------------------------
+
+Over four fixed-seed mismatch samples at tt (``make mismatch``, extracted integ1) the
+residue read 1.54, 4.99, 2.98 and 10.22%, against 0.52% without mismatch. Section 4 of
+the corner records gives each sample's fit. The DAC units' mismatch is visible in x1's
+one-step fit, but it does not track the residue, and the cause has not been isolated.

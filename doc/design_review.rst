@@ -65,7 +65,7 @@ A miss stays listed as a miss.
      - The whole circuit's rate is measured on ``mod``, and each whole-circuit bench
        gets ``minutes`` of twice its measured time.
      - Section 3 of ``doc/performance.rst`` records the rate and each bench's CPU time.
-     - @R4@
+     - 7 to 15 cycles a CPU-minute over the whole-circuit benches, ``conv`` 75.5 minutes against 115 allowed, CI wall time 82.8 minutes
    * - R5
      - The sum node attenuates the signal about 8 times but not a comparator's
        offset, so a 10 mV comparator moves the stage-1 thresholds by 9%.
@@ -122,7 +122,7 @@ A miss stays listed as a miss.
      - moderate
      - 128 cycles discarded in a 1152-cycle record.
      - ``conv`` at tt.
-     - @CONV@
+     - ``conv``: 83.3 dB at tt, met
    * - R13
      - A standard 1/2 um input gate has 166 kohm at ss and -20 C, and its tracking
        held the samples to 80 dB SNDR.
@@ -220,7 +220,7 @@ A miss stays listed as a miss.
        it, and ``make test`` installs ``requirements.txt``.
      - The CI run's bench times in ``doc/performance.rst``, ``.ci/run`` on a fresh
        clone with an empty HOME.
-     - @R21@
+     - Rate and times recorded in ``doc/performance.rst`` for an Intel Xeon at 2.00 GHz. ``.ci/run`` passed on a fresh clone with an empty HOME, installing ``requirements.txt``
    * - F1
      - Reading the change of x1 per cycle counts the OTA's instantaneous noise twice.
      - serious
@@ -244,14 +244,14 @@ A miss stays listed as a miss.
        clocked one.
      - ``integ1`` bench at tt, ss and ff, the planted layout fault
        ``tests/faults/unit_wires_shorted.patch`` (caught by LVS).
-     - ``integ1_gain`` 67.2 to 71.2 dB on the extracted integ1 at tt, ss and ff, every hold within 0.94 mV, met. The planted fault: @LVSFAULT@
+     - ``integ1_gain`` 67.2 to 71.2 dB on the extracted integ1 at tt, ss and ff, every hold within 0.94 mV, met. The planted fault: ``tests/faults/unit_wires_shorted.patch`` was caught by LVS in the CI run
    * - F4
      - At the measured rate ``conv`` could pass CI's 120-minute stop.
      - moderate
      - No bench's ``minutes`` reaches 120. The mismatch residue and the crossed corners
        are make targets recorded in ``doc/corners.rst``.
      - The CI run's bench times in ``doc/performance.rst``.
-     - @F4@
+     - ``conv`` took 75.5 minutes of its 115, every other run 27.4 minutes or less, and the CI run 82.8 minutes
    * - F5
      - The DAC step at each ph2 start takes x1 outside VCM +- 0.4 V at -1 dBFS.
      - moderate

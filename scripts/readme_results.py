@@ -37,8 +37,10 @@ def render(rows, run):
              "that hold integ1 (sampling, mod, conv, startup, swing, noise and the integ1 gain "
              "bench) simulate its netlist extracted from the drawn layout, with every other "
              "block on its schematic, and the other benches simulate schematics only. A row's "
-             "Where column names the corner and conditions of its worst value. Rows that are "
-             "not met are listed, with their reasons, in `signoff/pending`.")
+             "Where column names the corner and conditions of its worst value, and its Status "
+             "says \"on the schematic\" wherever any block of the bench was simulated from its "
+             "schematic. Rows that are not met are listed, with their reasons, in "
+             "`signoff/pending`.")
     return "\n".join([textwrap.fill(intro, 88), "", header, rule, *body])
 
 

@@ -23,10 +23,14 @@ vrefp, vrefn ──► ladder ──taps──► quant2, flash3      clk ──
 ## 1. Results
 
 <!-- results: written by scripts/readme_results.py -->
-The table below is copied from `spec/table.md` of the CI run of `signoff run
-signoff/mash.toml` on 2026-12-19. Every figure comes from the schematic netlists (no
-block is drawn yet), and a row's Where column names the corner and conditions of its
-worst value. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+The table below is copied from the `spec/table.md` files of the CI run of `.ci/run` on
+2026-12-20 (`signoff run signoff/mash.toml` and `signoff run signoff/integ1.toml`). The
+benches that hold integ1 (sampling, mod, conv, startup, swing, noise and the integ1 gain
+bench) simulate its netlist extracted from the drawn layout, with every other block on
+its schematic, and the other benches simulate schematics only. A row's Where column
+names the corner and conditions of its worst value, and its Status says "on the
+schematic" wherever any block of the bench was simulated from its schematic. Rows that
+are not met are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,39 +39,41 @@ worst value. Rows that are not met are listed, with their reasons, in `signoff/p
 | Model: SNDR at -3 dBFS less SNDR at -1 dBFS, both after trim | at most 2 |  | dB |  |  |  | not measured |
 | Model: SNDR at -3 dBFS and 1 kHz after trim, typical, nominal capacitors | at least 80 |  | dB |  |  |  | not measured (stretch) |
 | Model against transistors: rms of the second integrator's output, same samples | at most 5 |  | % |  |  |  | not measured |
-| Transistors: second integrator's output against the ideal residue, rms, in stage-1 LSB | at most 4 | 5.8976 | % of LSB | ff | 3.6946 | 5.8976 | missed on the schematic |
-| Transistors: SNDR of the combined output, 1024 coherent samples, typical | at least 70 | 73.918 | dB | tt | 73.918 | 73.918 | met on the schematic |
-| Transistors: power from supply, references and bias, ladder currents included | at most 160 | 89.815 | uW | tt | 89.815 | 89.815 | met on the schematic |
-| Transistors: both OTA output common modes within 50 mV of VCM after a supply ramp | at most 200 | 312.5 | us | tt | 311.87 | 312.5 | missed on the schematic |
-| Transistors: OTA 1 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 68.128 | dB | ss temp=85 | 68.128 | 71.047 | met on the schematic |
-| Transistors: OTA 1 differential-loop phase margin, integrating phase | at least 55 | 82.853 | deg | ff temp=-20 | 82.853 | 84.811 | met on the schematic |
-| Transistors: OTA 1 common-mode-loop phase margin | at least 55 | 95.957 | deg | ss temp=-20 | 95.957 | 99.444 | met on the schematic |
-| Transistors: OTA 2 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 68.129 | dB | ss temp=85 | 68.129 | 71.052 | met on the schematic |
-| Transistors: OTA 2 differential-loop phase margin, integrating phase | at least 55 | 85.002 | deg | ff temp=-20 | 85.002 | 86.368 | met on the schematic |
-| Transistors: OTA 2 common-mode-loop phase margin | at least 55 | 85.791 | deg | ss temp=-20 | 85.791 | 88.358 | met on the schematic |
-| Estimate from the OTAs' .noise and kT/C: input-referred noise, 20 Hz to 8 kHz, 85 C | at most 40 | 87.934 | uVrms | ff temp=85 | 75.441 | 87.934 | missed on the schematic |
+| Transistors: second integrator's output against the ideal residue, rms, in stage-1 LSB | at most 4 | 1.0372 | % of LSB | ff | 0.52372 | 1.0372 | met on the schematic |
+| Transistors: SNDR of the combined output, 1024 coherent samples, typical | at least 70 | 83.272 | dB | tt | 83.272 | 83.272 | met on the schematic |
+| Transistors: power from supply, references and bias, ladder currents included | at most 160 | 112.56 | uW | tt | 112.56 | 112.56 | met on the schematic |
+| Transistors: both OTA output common modes within 50 mV of VCM after a supply ramp | at most 200 | 28.141 | us | ss | 20.548 | 28.141 | met on the schematic |
+| Transistors: OTA 1 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 68.071 | dB | ss temp=85 | 68.071 | 71.067 | met on the schematic |
+| Transistors: OTA 1 differential-loop phase margin, integrating phase | at least 55 | 80.792 | deg | ff temp=-20 | 80.792 | 84.303 | met on the schematic |
+| Transistors: OTA 1 common-mode-loop phase margin | at least 55 | 95.754 | deg | ss temp=-20 | 95.754 | 99.283 | met on the schematic |
+| Transistors: OTA 2 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 68.105 | dB | ss temp=85 | 68.105 | 71.07 | met on the schematic |
+| Transistors: OTA 2 differential-loop phase margin, integrating phase | at least 55 | 86.358 | deg | ff temp=-20 | 86.358 | 87.413 | met on the schematic |
+| Transistors: OTA 2 common-mode-loop phase margin | at least 55 | 85.326 | deg | ss temp=-20 | 85.326 | 88.448 | met on the schematic |
+| Estimate from the OTAs' .noise and kT/C: input-referred noise, 20 Hz to 8 kHz, 85 C | at most 40 | 37.318 | uVrms | ff temp=85 | 32.847 | 37.318 | met on the schematic |
 | Logic: mismatches of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Logic: outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | Logic: worst setup slack of the routed block, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic: worst hold slack of the routed block, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Logic: routing, DRC and antenna violations of the routed block | at most 0 |  |  |  |  |  | not measured |
-| Transistors: SNDR of integ1's held input samples, -1 dBFS at 6 kHz | at least 95 | 57.154 | dB | ff | 57.154 | 66.888 | missed on the schematic |
-| Transistors: OTA 1 differential-loop phase margin, sampling phase | at least 55 | 74.447 | deg | ss temp=-20 | 74.447 | 78.456 | met on the schematic |
-| Transistors: OTA 1 common-mode-loop phase margin, sampling phase | at least 55 | 96.607 | deg | ss temp=-20 | 96.607 | 104.68 | met on the schematic |
-| Transistors: OTA 2 differential-loop phase margin, sampling phase | at least 55 | 82.478 | deg | ff temp=-20 | 82.478 | 88.218 | met on the schematic |
-| Transistors: OTA 2 common-mode-loop phase margin, sampling phase | at least 55 | 83.594 | deg | ss temp=-20 | 83.594 | 89.097 | met on the schematic |
-| Transistors: held output common mode of OTA 1 against its clocked value | at most 10 | 2.2602 | mV | ff temp=85 | 0.42721 | 2.2602 | met on the schematic |
-| Transistors: held output common mode of OTA 2 against its clocked value | at most 10 | 3.5689 | mV | ff temp=85 | 0.70732 | 3.5689 | met on the schematic |
-| Transistors: comparator input-referred offset, one sigma | at most 3 | 5.1975 | mV | tt, sigma of 8 samples | 5.1975 | 5.1975 | missed on the schematic |
-| Transistors: stage-1 comparator thresholds against +-2/3 of the DAC range | at most 10 | 1.6646 | % | ff | 1.0354 | 1.6646 | met on the schematic |
-| Transistors: worst stage-2 comparator threshold error, at most a quarter of LSB2 | at most 17.6 | 13.554 | mV | ss | 10.689 | 13.554 | met on the schematic |
+| Transistors: SNDR of integ1's held input samples, -1 dBFS at 6 kHz | at least 95 | 96.865 | dB | ss | 96.865 | 105.27 | met on the schematic |
+| Transistors: largest distance of an OTA output from VCM after reset, -1 dBFS at 6 kHz | at most 0.4 | 0.73176 | V | tt | 0.61155 | 0.73176 | missed on the schematic |
+| Transistors: OTA 1 differential-loop phase margin, sampling phase | at least 55 | 78.538 | deg | ff temp=-20 | 78.538 | 91.192 | met on the schematic |
+| Transistors: OTA 1 common-mode-loop phase margin, sampling phase | at least 55 | 100.03 | deg | tt temp=-20 | 100.03 | 106.51 | met on the schematic |
+| Transistors: OTA 2 differential-loop phase margin, sampling phase | at least 55 | 86.303 | deg | ff temp=-20 | 86.303 | 91.18 | met on the schematic |
+| Transistors: OTA 2 common-mode-loop phase margin, sampling phase | at least 55 | 89.065 | deg | ss temp=-20 | 89.065 | 93.41 | met on the schematic |
+| Transistors: held output common mode of OTA 1 against its clocked value | at most 10 | 1.5421 | mV | ss temp=-20 | 0.39999 | 1.5421 | met on the schematic |
+| Transistors: held output common mode of OTA 2 against its clocked value | at most 10 | 6.9843 | mV | ff temp=85 | 2.0796 | 6.9843 | met on the schematic |
+| Transistors: comparator input-referred offset, one sigma | at most 3 | 2.1583 | mV | tt, sigma of 8 samples | 2.1583 | 2.1583 | met on the schematic |
+| Transistors: stage-1 comparator thresholds against +-2/3 of the DAC range | at most 10 | 0.085417 | % | ff | 0.039583 | 0.085417 | met on the schematic |
+| Transistors: worst stage-2 comparator threshold error, at most a quarter of LSB2 | at most 17.6 | 0.10529 | mV | ff | 0.050354 | 0.10529 | met on the schematic |
 | Transistors: bias current into OTA 1 | at least 1.9, at most 2.1 | 2.0208 | uA | ff | 2.0049 | 2.0208 | met on the schematic |
 | Transistors: bias current into OTA 2 | at least 1.9, at most 2.1 | 2.0208 | uA | ff | 2.0049 | 2.0208 | met on the schematic |
 | Transistors: gap between ph1 and ph2 | at least 5 | 5.01 | ns | ff | 5.01 | 8.692 | met on the schematic |
 | Transistors: fall of ph1e ahead of ph1 | at least 3 | 4.731 | ns | ff | 4.731 | 12.446 | met on the schematic |
 | Transistors: fall of ph2e ahead of ph2 | at least 3 | 4.637 | ns | ff | 4.637 | 12.274 | met on the schematic |
-| Transistors: weight of x1 in the feedforward sum, against the input's | at least 3.88, at most 4.12 | 4.0676 |  | ff | 3.9479 | 4.0676 | met on the schematic |
-| Transistors: weight of x2 in the feedforward sum, against the input's | at least 2.587, at most 2.747 | 2.7004 |  | ff | 2.6385 | 2.7004 | met on the schematic |
+| Transistors: weight of x1 in the feedforward sum, against the input's | at least 3.88, at most 4.12 | 4.0083 |  | ss | 4.0073 | 4.0083 | met on the schematic |
+| Transistors: weight of x2 in the feedforward sum, against the input's | at least 2.587, at most 2.747 | 2.669 |  | ss | 2.6687 | 2.669 | met on the schematic |
+| Extracted integ1: OTA 1 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 67.213 | dB | ss temp=85 | 67.213 | 71.22 | met |
 <!-- end of results -->
 
 ## 2. Use
