@@ -123,7 +123,7 @@ def mod(folder, options):
 
 def settled_instants(table, options):
     """Instants 10 ns ahead of each ph1e and ph2e fall, where the common modes are settled."""
-    falls = [waves.crossings(table["time"], waves.column(table, name), options.vdd / 2, rising=False) for name in ("ph1e", "ph2e")]
+    falls = [edges(table, name, options.vdd, rising=False) for name in ("ph1e", "ph2e")]
     instants = np.sort(np.concatenate(falls)) - options.lead
     instants = instants[instants >= table["time"][0]]
     if instants.size < 2:
@@ -149,11 +149,11 @@ def swing(folder, options):
     after = time > release[0]
     if np.count_nonzero(after) < 2:
         raise MeasureError("the record ends at the release of rst")
-    for name in ("x1p", "x1n", "x2p", "x2n"):
-        emit(f"{name}_low_v", float(np.min(waves.column(table, name)[after])))
-        emit(f"{name}_high_v", float(np.max(waves.column(table, name)[after])))
-    distance = max(float(np.max(np.abs(waves.column(table, name)[after] - options.vcm))) for name in ("x1p", "x1n", "x2p", "x2n"))
-    emit("excursion_v", distance)
+    outputs = {name: waves.column(table, name)[after] for name in ("x1p", "x1n", "x2p", "x2n")}
+    for name, values in outputs.items():
+        emit(f"{name}_low_v", float(np.min(values)))
+        emit(f"{name}_high_v", float(np.max(values)))
+    emit("excursion_v", max(float(np.max(np.abs(values - options.vcm))) for values in outputs.values()))
 
 
 def noise_bench(folder, options):
