@@ -1,0 +1,194 @@
+import numpy as np
+import pytest
+
+from mash import model, trim
+import behavioural
+import planted
+from test_trim import capture_words, expected
+
+UNIT_ERRORS = (0.003, -0.002, 0.001)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def write_words(path, words):
+    path.write_text("".join(f"{int(word)}\n" for word in words))
+    return path
+
+
+# -----------------------------------------------------------------------------
+# SNDR of a dout file
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude, sigma", [(0.5, 1e-4), (0.25, 1e-4), (0.5, 2e-5)])
+def test_sndr_of_a_known_sine_in_a_dout_file(tmp_path, amplitude, sigma):
+    count = model.SAMPLES
+    generator = np.random.default_rng(4)
+    level = amplitude * np.cos(2 * np.pi * model.TONE_BIN * np.arange(count) / count + 0.4)
+    level += generator.normal(0, sigma, count)
+    path = write_words(tmp_path / "dout.txt", np.round(level * trim.OUTPUT_SCALE))
+    noise_bins = model.BAND_BIN - model.SKIP_BINS + 1 - 3
+    known = 10 * np.log10(amplitude ** 2 * count / (4 * sigma ** 2 * noise_bins))
+    assert model.sndr_of_dout(model.read_dout(path)) == pytest.approx(known, abs=0.5)
+
+
+@pytest.mark.parametrize("text", ["", "5\n" * 65535, "5\n" * 65537, "5\n" * 100 + "x\n" + "5\n" * 65435,
+                                  "5\n" * 100 + "4194304\n" + "5\n" * 65435])
+def test_short_long_or_garbled_dout_fails(tmp_path, text):
+    path = tmp_path / "dout.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_dout(path)
+
+
+def test_missing_dout_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.read_dout(tmp_path / "absent.txt")
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def test_failing_or_missing_command_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="exited with 3"):
+        model.run(["python3", "-c", "import sys; print('late'); sys.exit(3)"], tmp_path)
+    with pytest.raises(model.ModelError, match="cannot start"):
+        model.run([str(tmp_path / "absent")], tmp_path)
+
+
+def test_compile_needs_every_source(tmp_path):
+    with pytest.raises(model.ModelError, match="missing source"):
+        model.compile_model(tmp_path, root=tmp_path)
+
+
+def test_record_with_a_short_output_fails(tmp_path, monkeypatch):
+    def short_run(command, cwd):
+        out = next(word for word in command if word.startswith("+out="))[5:]
+        write_words(tmp_path / out, [0] * 100)
+
+    monkeypatch.setattr(model, "run", short_run)
+    with pytest.raises(model.ModelError, match="not 65536"):
+        model.record("model.vvp", tmp_path, "capture", None, -3.0, 1, True)
+
+
+def test_record_leaves_no_stale_output(tmp_path, monkeypatch):
+    write_words(tmp_path / "capture.txt", [0] * model.SAMPLES)
+    monkeypatch.setattr(model, "run", lambda command, cwd: "")
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.record("model.vvp", tmp_path, "capture", None, -3.0, 1, True)
+
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+
+def test_params_are_read_in_order(tmp_path):
+    path = tmp_path / "set.params"
+    path.write_text("# name value source\nvrefp 1.65 netlist\n\ngain1  2400  ota\n")
+    assert model.read_params(path) == [("vrefp", "1.65", "netlist"), ("gain1", "2400", "ota")]
+
+
+@pytest.mark.parametrize("text", ["vrefp 1.65\n", "vrefp high netlist\n", "vrefp 1.6 a\nvrefp 1.7 b\n", "# none\n"])
+def test_bad_params_fail(tmp_path, text):
+    path = tmp_path / "set.params"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_params(path)
+
+
+# -----------------------------------------------------------------------------
+# Procedure on a planted loop
+# -----------------------------------------------------------------------------
+
+class PlantedModel:
+    """Stands in for the Icarus records: the planted loop and the logic's equation."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, program, workdir, name, params, dbfs, seed, test_mode, ideal=False, trims=None, root=None):
+        self.calls.append(dict(name=name, dbfs=dbfs, seed=seed, test_mode=test_mode, ideal=ideal, trims=trims))
+        noise = np.random.default_rng(seed).normal(0, 1e-4, model.SAMPLES + model.DISCARD)
+        u = behavioural.tone(model.SAMPLES + model.DISCARD, model.TONE_BIN, model.SAMPLES, dbfs) + noise
+        errors = {} if ideal else dict(leak1=0.004, leak2=0.002)
+        k1, k2 = planted.run(u, unit_errors=UNIT_ERRORS, **errors)
+        k1, k2 = np.array(k1[model.DISCARD:]), np.array(k2[model.DISCARD:])
+        return capture_words(k1, k2) if test_mode else trim.dout_words(k1, k2, trims)
+
+
+def test_procedure_on_a_planted_loop(tmp_path, monkeypatch):
+    fake = PlantedModel()
+    monkeypatch.setattr(model, "compile_model", lambda workdir, root: "model.vvp")
+    monkeypatch.setattr(model, "record", fake)
+    found = model.procedure(tmp_path, params="set.params", seed=7)
+
+    assert [call["name"] for call in fake.calls] == ["capture", "level", "high", "ideal_capture", "ideal_level"]
+    assert {call["seed"] for call in fake.calls} == {7}
+    assert [call["dbfs"] for call in fake.calls] == [-3.0, -3.0, -1.0, -3.0, -3.0]
+    assert [call["ideal"] for call in fake.calls] == [False, False, False, True, True]
+    assert fake.calls[1]["trims"] == fake.calls[2]["trims"] == {name: found[name] for name in trim.NAMES}
+    assert [fake.calls[4]["trims"][name] for name in ("trim_n0", "trim_n1", "trim_n2")] == [0, 0, 0]
+
+    answer = expected(unit_errors=UNIT_ERRORS, leak1=0.004, leak2=0.002)
+    for name in ("trim_lo", "trim_hi"):
+        assert found[name] == pytest.approx(answer[name], abs=1)
+        assert found[f"ideal_{name}"] == pytest.approx(answer[name], abs=1)
+    assert found["sndr_db"] > found["sndr_untrimmed_db"] + 10
+    assert found["trim_gap_db"] == pytest.approx(found["sndr_ideal_db"] - found["sndr_db"])
+    assert abs(found["trim_gap_db"]) < 1
+    assert found["sndr_drop_db"] == pytest.approx(found["sndr_db"] - found["sndr_m1_db"])
+    assert found["dsp_mismatches"] == 0
+
+
+def test_mismatches_count_words_off_the_combination():
+    generator = np.random.default_rng(2)
+    k1 = generator.choice([-3, -1, 1, 3], 5000)
+    k2 = generator.choice(np.arange(-7, 8, 2), 5000)
+    codes = {"trim_n0": 3, "trim_n1": -9, "trim_n2": 4, "trim_lo": 20, "trim_hi": -6}
+    swapped = dict(codes, trim_lo=codes["trim_hi"], trim_hi=codes["trim_lo"])
+    capture = capture_words(k1, k2)
+    assert model.dsp_mismatches(capture, trim.dout_words(k1, k2, codes), codes) == 0
+    off = model.dsp_mismatches(capture, trim.dout_words(k1, k2, swapped), codes)
+    assert off == np.count_nonzero(np.isin(k1[:-2], (-1, 1)))
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def test_command_echoes_params_and_seed(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "set.params"
+    path.write_text("gain1 2400 ota\ncu1p 3.4e-13 mismatch\n")
+    seen = {}
+
+    def procedure(workdir, params, seed):
+        seen.update(params=params, seed=seed)
+        return {"sndr_db": 80.5, "trim_n0": -3}
+
+    monkeypatch.setattr(model, "procedure", procedure)
+    monkeypatch.setenv("SIGNOFF_SEED", "17")
+    assert model.main([str(path), "--workdir", str(tmp_path / "run")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["param gain1 2400 from ota", "param cu1p 3.4e-13 from mismatch", "param seed 17 from SIGNOFF_SEED",
+                     "sndr_db = 80.5", "trim_n0 = -3"]
+    assert seen == {"params": str(path), "seed": 17}
+
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert model.main(["--nominal", "--workdir", str(tmp_path / "run")]) == 0
+    assert seen == {"params": None, "seed": 1}
+    assert capsys.readouterr().out.splitlines()[:2] == ["param all nominal from mash_model", "param seed 1 from default"]
+
+
+def test_command_fails_on_a_bad_seed_or_missing_params(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model, "procedure", lambda workdir, params, seed: {"sndr_db": 80.0})
+    monkeypatch.setenv("SIGNOFF_SEED", "one")
+    assert model.main(["--nominal", "--workdir", str(tmp_path)]) == 1
+    assert "SIGNOFF_SEED" in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert model.main([str(tmp_path / "absent.params"), "--workdir", str(tmp_path)]) == 1
+    assert "cannot read the parameter file" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        model.main(["--workdir", str(tmp_path)])
