@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import itertools
 import math
 import sys
 
@@ -203,24 +204,31 @@ def nearest_codes(names, values, matrix, rhs, weight):
 def weighted_solution(k1, k2, tone_bin, levels_only):
     """Least-squares trims with the prior, each within its pins.
 
-    A trim that lands outside its pins is held at the end and the others are fitted
-    again, so that n0 - n1 + n2 stays balanced.
+    Every choice of trims held at a pin end is tried, with the others fitted, and the
+    best one that stays within the pins is kept. Clipping a free fit instead can
+    leave n0 - n1 + n2 unbalanced.
     """
     names, matrix, rhs, tone_bin = least_squares(k1, k2, tone_bin, levels_only)
     weight = prior_weight(matrix, rhs)
+    gram = matrix.T @ matrix + weight * np.eye(len(names))
+    projection = matrix.T @ rhs
     low = np.array([pin_limits(name)[0] for name in names], dtype=float)
     high = np.array([pin_limits(name)[1] for name in names], dtype=float)
-    values, free = np.zeros(len(names)), np.ones(len(names), dtype=bool)
-    while free.any():
-        part = matrix[:, free]
-        remainder = rhs - matrix[:, ~free] @ values[~free]
-        values[free] = np.linalg.solve(part.T @ part + weight * np.eye(part.shape[1]), part.T @ remainder)
-        outside = free & ((values < low) | (values > high))
-        if not outside.any():
-            break
-        values = np.clip(values, low, high)
-        free &= ~outside
-    return names, values, matrix, rhs, weight, tone_bin
+
+    best, best_cost = None, np.inf
+    for held in itertools.product((None, "low", "high"), repeat=len(names)):
+        values = np.array([{"low": end_low, "high": end_high}.get(state, 0.0)
+                           for state, end_low, end_high in zip(held, low, high)])
+        free = np.array([state is None for state in held])
+        if free.any():
+            remainder = projection[free] - gram[np.ix_(free, ~free)] @ values[~free]
+            values[free] = np.linalg.solve(gram[np.ix_(free, free)], remainder)
+            if np.any(values[free] < low[free]) or np.any(values[free] > high[free]):
+                continue
+        cost = values @ gram @ values - 2 * projection @ values
+        if cost < best_cost:
+            best, best_cost = values, cost
+    return names, best, matrix, rhs, weight, tone_bin
 
 
 def solve(k1, k2, tone_bin=None, levels_only=False):

@@ -150,6 +150,8 @@ def test_level_trims_clamp_at_both_ends():
     assert answer["trim_lo"] < -200 and answer["trim_hi"] > 200
     codes = trim.fit(k1, k2)
     assert (codes["trim_lo"], codes["trim_hi"]) == (-128, 127)
+    ends_only = {"trim_lo": -128, "trim_hi": 127}
+    assert sndr(k1, k2, codes) >= sndr(k1, k2, ends_only) > sndr(k1, k2, {}) + 5
 
 
 def test_codes_clamp_at_the_pin_ends():
