@@ -59,6 +59,23 @@ clean:
 	rm -rf build spec
 
 # -----------------------------------------------------------------------------
+# Model and datasheet plots
+# -----------------------------------------------------------------------------
+# One model record through the logic: make model-record [ARGS="+dbfs=-1 +ideal=1"]
+MODEL_SOURCES := model/mash_model_pkg.sv model/mash_model.sv model/model_tb.sv rtl/mash_dsp.sv
+
+.PHONY: model-record plots
+model-record:
+	mkdir -p build/model
+	iverilog -g2012 -s model_tb -o build/model/model_tb.vvp $(MODEL_SOURCES)
+	vvp -n build/model/model_tb.vvp +out=build/model/dout.txt $(ARGS)
+
+# Plots of the datasheet from the last signoff run of signoff/mash.toml
+plots: layout
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/mash/spec doc
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/integ1.gds doc/integ1_layout.png
+
+# -----------------------------------------------------------------------------
 # Known-answer check of the noise estimate's referral
 # -----------------------------------------------------------------------------
 # A copy of integ1 with OTA 1's input split takes a seeded source in series.

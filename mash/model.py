@@ -64,7 +64,7 @@ def read_params(path):
 
 
 def run_seed():
-    text = os.environ.get("SIGNOFF_SEED", "1")
+    text = os.environ.get("SIGNOFF_SEED") or "1"
     try:
         return int(text)
     except ValueError:
@@ -170,6 +170,7 @@ def procedure(workdir, params=None, seed=1, root=ROOT):
     figures["trim_gap_db"] = figures["sndr_ideal_db"] - figures["sndr_db"]
     figures["sndr_untrimmed_db"] = sndr_of_dout(trim.dout_words(k1, k2, {}))
     figures.update(codes)
+    figures["trims_at_limit"] = sum(codes[name] in trim.pin_limits(name) for name in trim.NAMES)
     figures["ideal_trim_lo"], figures["ideal_trim_hi"] = ideal_codes["trim_lo"], ideal_codes["trim_hi"]
     figures["dsp_mismatches"] = dsp_mismatches(capture, level, codes) + dsp_mismatches(ideal_capture, ideal, ideal_codes)
     return figures
@@ -194,7 +195,7 @@ def main(argv=None):
         else:
             for name, value, source in read_params(options.params):
                 print(f"param {name} {value} from {source}")
-        print(f"param seed {seed} from {'SIGNOFF_SEED' if 'SIGNOFF_SEED' in os.environ else 'default'}")
+        print(f"param seed {seed} from {'SIGNOFF_SEED' if os.environ.get('SIGNOFF_SEED') else 'default'}")
         figures = procedure(options.workdir, None if options.nominal else options.params, seed)
     except (ModelError, trim.CaptureError, ValueError) as error:
         print(f"Error: model: {error}")

@@ -387,11 +387,22 @@ package mash_model_pkg;
     real charge1n = dac_charge(-1.0, u, vref, bits, cu1n, cu2n, cu3n);
     real charge2p = cs2p * x1p;
     real charge2n = cs2n * x1n;
+    real common1, common2;
 
     x1p = integrate(x1p, charge1p, ci1p, cu1p + cu2p + cu3p, cp1p, gain1, vsat1);
     x1n = integrate(x1n, charge1n, ci1n, cu1n + cu2n + cu3n, cp1n, gain1, vsat1);
     x2p = integrate(x2p, charge2p, ci2p, cs2p, cp2p, gain2, vsat2);
     x2n = integrate(x2n, charge2n, ci2n, cs2n, cp2n, gain2, vsat2);
+
+    // common-mode feedback
+    // Each CMFB returns its output pair to VCM, so the common-mode part of the
+    // charge that unit mismatch leaves on the two sides never accumulates.
+    common1 = (x1p + x1n) / 2.0;
+    common2 = (x2p + x2n) / 2.0;
+    x1p -= common1;
+    x1n -= common1;
+    x2p -= common2;
+    x2n -= common2;
   endtask
 
 endpackage

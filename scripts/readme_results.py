@@ -7,9 +7,21 @@ import argparse
 import re
 import sys
 import textwrap
+import tomllib
 from pathlib import Path
 
 START, END = "<!-- results: written by scripts/readme_results.py -->", "<!-- end of results -->"
+SHEET_START, SHEET_END = ".. results: written by scripts/readme_results.py", ".. end of results"
+
+# Source of a figure, by the bench that prints it
+EXTRACTED = {"sampling", "mod", "conv", "startup", "swing", "noise", "integ1"}
+SOURCES = {
+    "model": "model",
+    "agree": "model against transistors, extracted integ1",
+    "logic": "RTL in Icarus",
+    "reset": "RTL in Icarus",
+    "flow": "routed layout, OpenROAD",
+}
 
 
 def table_rows(text):
@@ -44,17 +56,72 @@ def render(rows, run):
     return "\n".join([textwrap.fill(intro, 88), "", header, rule, *body])
 
 
+def row_sources(configs):
+    """Source of each row's figure, keyed by the row's about text."""
+    sources = {}
+    for config in configs:
+        data = tomllib.loads(config.read_text())
+        specs = list(data.get("spec", []))
+        include = data.get("include")
+        if include:
+            specs += tomllib.loads((config.parent.parent / include).read_text()).get("spec", [])
+        for spec in specs:
+            bench = spec["figure"].split(".")[0]
+            if bench in SOURCES:
+                source = SOURCES[bench]
+            elif bench in EXTRACTED:
+                source = "transistors, extracted integ1"
+            else:
+                source = "transistors, schematic"
+            sources[spec.get("about", spec["name"])] = source
+    return sources
+
+
+def cells(row):
+    return [cell.strip() for cell in row.strip().strip("|").split("|")]
+
+
+def render_sheet(rows, run, sources):
+    """The results as an RST list-table, with each figure's source."""
+    lines = [textwrap.fill(f"The figures below come from {run}.", 88), "",
+             ".. list-table:: Specification and project rows", "   :header-rows: 1", ""]
+    header = ["Row", "Limit", "Worst", "Unit", "Where", "Source", "Status"]
+    body = []
+    for row in rows[2:]:
+        row_cells = cells(row)
+        if row_cells[0] not in sources:
+            raise ValueError(f"no configuration row has the about text {row_cells[0]!r}")
+        about, limit, worst, unit, where, _, _, status = row_cells
+        body.append([about, limit, worst, unit, where, sources[about], status])
+    for entry in [header] + body:
+        lines.append(f"   * - {entry[0] or ' '}")
+        lines += [f"     - {value or ' '}" for value in entry[1:]]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("tables", type=Path, nargs="+")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--run", required=True, help="words that name the run, e.g. 'signoff run on 2026-12-19'")
+    parser.add_argument("--datasheet", type=Path, help="also write the table into this RST file")
+    parser.add_argument("--configs", type=Path, nargs="+", default=sorted(Path("signoff").glob("*.toml")))
     options = parser.parse_args(argv)
     readme = options.readme.read_text()
     if START not in readme or END not in readme:
         print(f"{options.readme} has no results markers", file=sys.stderr)
         return 1
-    block = f"{START}\n{render(merged([table.read_text() for table in options.tables]), options.run)}\n{END}"
+    rows = merged([table.read_text() for table in options.tables])
+    block = f"{START}\n{render(rows, options.run)}\n{END}"
+    if options.datasheet:
+        sheet = options.datasheet.read_text()
+        if SHEET_START not in sheet or SHEET_END not in sheet:
+            print(f"{options.datasheet} has no results markers", file=sys.stderr)
+            return 1
+        configs = [config for config in options.configs if not config.name.endswith(".limits.toml")]
+        table = f"{SHEET_START}\n\n{render_sheet(rows, options.run, row_sources(configs))}\n\n{SHEET_END}"
+        options.datasheet.write_text(re.sub(re.escape(SHEET_START) + ".*?" + re.escape(SHEET_END),
+                                            lambda _: table, sheet, flags=re.S))
     options.readme.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, readme, flags=re.S))
     return 0
 

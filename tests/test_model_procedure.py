@@ -141,6 +141,15 @@ def test_procedure_on_a_planted_loop(tmp_path, monkeypatch):
     assert abs(found["trim_gap_db"]) < 1
     assert found["sndr_drop_db"] == pytest.approx(found["sndr_db"] - found["sndr_m1_db"])
     assert found["dsp_mismatches"] == 0
+    assert found["trims_at_limit"] == 0
+
+
+def test_trims_at_limit_counts_codes_at_pin_ends(tmp_path, monkeypatch):
+    codes = {"trim_n0": -254, "trim_n1": -512, "trim_n2": 511, "trim_lo": 127, "trim_hi": -127}
+    monkeypatch.setattr(model, "compile_model", lambda workdir, root: "model.vvp")
+    monkeypatch.setattr(model, "record", PlantedModel())
+    monkeypatch.setattr(trim, "fit", lambda *args, **kwargs: dict(codes))
+    assert model.procedure(tmp_path, params="set.params", seed=7)["trims_at_limit"] == 3
 
 
 def test_mismatches_count_words_off_the_combination():

@@ -47,3 +47,30 @@ def test_tables_of_several_runs_are_merged_and_headers_checked(tmp_path):
     second.write_text(TABLE.replace("| Row |", "| Name |"))
     with pytest.raises(ValueError):
         readme_results.main([str(first), str(second), "--readme", str(readme), "--run", "x"])
+
+
+def test_datasheet_table_names_each_source(tmp_path):
+    config = tmp_path / "signoff" / "x.toml"
+    config.parent.mkdir()
+    config.write_text('include = "signoff/x.limits.toml"\n'
+                      '[[spec]]\nname = "swing"\nfigure = "swing.excursion_v"\nabout = "Drawn swing"\n')
+    (tmp_path / "signoff" / "x.limits.toml").write_text(
+        '[[spec]]\nname = "gain"\nfigure = "ota1.gain_db"\nabout = "Gain"\n'
+        '[[spec]]\nname = "sndr"\nfigure = "model.sndr_db"\nabout = "Model SNDR"\n')
+    table = tmp_path / "table.md"
+    table.write_text(TABLE + "| Model SNDR | at least 76 | 81 | dB | ss | 81 | 82 | met |\n"
+                     "| Drawn swing | at most 0.4 | 0.7 | V | tt | 0.6 | 0.7 | missed |\n")
+    readme, sheet = tmp_path / "README.md", tmp_path / "sheet.rst"
+    readme.write_text(f"{readme_results.START}\n{readme_results.END}\n")
+    sheet.write_text(f"top\n{readme_results.SHEET_START}\nold\n{readme_results.SHEET_END}\nend\n")
+    assert readme_results.main([str(table), "--readme", str(readme), "--run", "the run",
+                                "--datasheet", str(sheet), "--configs", str(config)]) == 0
+    text = sheet.read_text()
+    gain, model, swing = (text.index(f"   * - {name}\n") for name in ("Gain", "Model SNDR", "Drawn swing"))
+    assert "transistors, schematic" in text[gain:model] and "     - model\n" in text[model:swing]
+    assert "extracted integ1" in text[swing:] and "\nold\n" not in text and text.endswith("end\n")
+
+    table.write_text(TABLE.replace("| Gain |", "| Unknown row |"))
+    with pytest.raises(ValueError):
+        readme_results.main([str(table), "--readme", str(readme), "--run", "x",
+                             "--datasheet", str(sheet), "--configs", str(config)])
