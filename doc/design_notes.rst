@@ -298,3 +298,53 @@ Over four fixed-seed mismatch samples at tt (``make mismatch``, extracted integ1
 residue read 1.54, 4.99, 2.98 and 10.22%, against 0.52% without mismatch. Section 4 of
 the corner records gives each sample's fit. The DAC units' mismatch is visible in x1's
 one-step fit, but it does not track the residue, and the cause has not been isolated.
+
+One observation from the model's parameter runs points at the OTAs. In the held DC
+transfer of OTA 1 in its integrator network (``benches/model_ota.inc``), the draw of
+mismatch sample 5 at tt, held at the stepped point of the OTA benches (outputs 0.4 V
+from VCM), left the summing nodes 48 mV apart at the end of the stretched ph2, so that
+OTA's outputs had left their swing in the clocked run. That deck draws its devices in
+another order than the whole circuit, so the sample is not the same die as sample 5 of
+``make mismatch``. Whether mismatch moves the outputs of the whole circuit's OTAs to
+their swing limit is the next thing to read from the samples' waveforms.
+
+5. Model
+========
+
+5.1 Common mode of the model's integrators running away
+-------------------------------------------------------
+
+The first model runs over mismatch samples read 48 to 73 dB of trimmed SNDR at tt,
+with the ideal-NTF reference also low (68 dB in sample 1), against 81.5 dB without
+mismatch. Each side of the model integrates its own charge, and with unequal units on
+the two sides part of that charge is common mode. The model had no CMFB, so the
+common mode of x1 and x2 grew every cycle until the tanh saturation bent the
+differential signal. After each ph2 the model now takes the common mode out of both
+pairs, as the switched-capacitor CMFB does. Sample 1 then read 81.4 dB
+(``python3 -m mash.model`` on that sample's parameters). ``tests/test_agree.py`` holds
+the case of units 1% large on one side and 1% small on the other over 2000 cycles.
+
+5.2 OTA transfer not found in mismatch samples
+----------------------------------------------
+
+Three of eight samples at tt stopped in the parameter runs with no zero crossing in
+the OTA's held DC sweep. In sample 5 the hold at the stepped point left the outputs
+beyond their swing (section 4.7), and when held at the unstepped point late in the
+ph2 of cycle 19 the output still moved over only 0.48 to 1.47 V of differential
+voltage, because the held CMFB node sets the output common mode with a gain of
+thousands and a mismatched OTA needs another held value than the clocked run gives.
+The OTA transfer and the noise estimate are corner figures, so their decks now run
+with the corner's devices and the mismatch switched off, while the capacitors, sum
+weights and thresholds keep each sample's draws. The OTA decks hold the unstepped
+point.
+
+5.3 NTF gain of the trim fit wandering to a pin end
+---------------------------------------------------
+
+The in-band power hardly depends on the NTF gain (n0, n1 and n2 moved together as
+1:2:1), because its leakage is shaped like the stage-2 error. A plain least-squares fit
+moved it by 100 to 300 codes, and on one planted record it took n1 to -512, which
+unbalanced n0 - n1 + n2 and read 76.4 dB against 82.2 dB with the exact trims. Each
+trim now carries a prior of 64 codes rms, the fit stays within the pins by trying
+every set of held trims, and the codes are picked among the floors and ceilings by the
+same cost (``tests/test_trim.py``).

@@ -114,9 +114,12 @@ A miss stays listed as a miss.
    * - R11
      - The agreement row with the model's noise on misses 5% in 41% of seeds.
      - serious
-     - The agreement bench runs the model with noise off on the circuit's held samples.
-     - Not built yet: the model is listed in ``signoff/pending``.
-     - open
+     - The agreement bench runs the model's integrators with noise off on the
+       circuit's held samples, references and codes, from the circuit's states at the
+       first scored cycle.
+     - ``tests/test_agree.py``: the model against itself with Ci2 moved by 2% reads
+       1.96% at three noise seeds of the input. Then ``agree`` at tt, ss and ff.
+     - Tests pass. ``agree``: 0.67% at tt, 0.11% at ss, 0.28% at ff (limit 5%), met
    * - R12
      - 32 discarded cycles are shorter than a 200 us start-up.
      - moderate
@@ -152,8 +155,11 @@ A miss stays listed as a miss.
      - serious
      - The reference run uses the same sample, seed, offsets and DAC errors with
        ideal integrators, and its own fitted level trims.
-     - Not built yet: the model is listed in ``signoff/pending`` with this rule.
-     - open
+     - ``tests/test_model_procedure.py``: the reference records use the run's seed,
+       ideal integrators, zero NTF trims and level trims fitted on their own capture.
+       Then ``model`` at tt, ss and ff over 8 mismatch samples.
+     - Tests pass. ``model``: trim gap -0.67 to 0.72 dB over the 24 samples
+       (limit 3 dB), trimmed SNDR 80.1 dB at worst (ff, sample 6), met
    * - C3
      - The residue error can be divided by 1.0 V or by 375 mV, a factor of 2.7.
      - serious

@@ -1,0 +1,238 @@
+.. ============================================================================
+.. datasheet.rst   MASH 2-0 audio modulator datasheet
+.. ============================================================================
+
+====================================
+MASH 2-0 Audio Modulator: Datasheet
+====================================
+
+1. Description
+==============
+
+The IP converts the microphone signal of a hearing aid. It is a switched-capacitor
+MASH 2-0 delta-sigma modulator in SKY130, clocked at 512 kHz with an oversampling ratio
+of 32 over an 8 kHz band, with a full scale of 1.2 V peak differential. It runs from
+1.71 to 1.89 V between -20 and 85 C.
+
+Stage 1 is the low-distortion second-order feedforward loop with unity signal transfer.
+A passive capacitive sum (fsum) adds the input, x1 and x2 ahead of a 2-bit quantizer of
+three StrongARM comparators (quant2). Its three 333 fF units per side both sample the
+input and form the thermometer DAC, so one capacitor set sets the kT/C noise and the DAC
+gain. The second integrator's output x2, a scaled copy of the stage-1 quantization error
+delayed by two cycles, is converted by a 3-bit flash of seven comparators (flash3). The
+logic (``rtl/mash_dsp.sv``) cancels the stage-1 error and leaves the flash error shaped
+by (1 - z^-1)^2, with three trims for the analog NTF and two for the DAC levels.
+
+::
+
+   inp/inn -+-----------------------------------------------> fsum --> quant2 --v1[2:0]--+--> mash_dsp --> dout
+            |                                                ^  ^                        |        ^
+            +--> integ1 --x1--+--> integ2 --x2--+------------+  |                        |        |
+                  ^           +-----------------+---------------+                        |        |
+                  | DAC: the three sampling units  +--> flash3 --v2[6:0]-----------------+--------+
+                  +--------------------------------------------------------------------+
+   vrefp, vrefn --> ladder --taps--> quant2, flash3     clk --> clkgen     ibias --> bias
+
+Each analog block is one SPICE subcircuit of kit devices in ``cells/``. integ1, the
+first integrator with its OTA, switches and common-centroid capacitor array, is drawn
+(``layout/integ1.py``) and simulated as extracted.
+
+2. Pins
+=======
+
+The analog top level (``cells/mash.spice``) has the pins below.
+
+.. list-table:: Pins of the modulator
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - inp, inn
+     - input
+     - Differential input, common mode 0.9 V, 1.2 V peak differential full scale
+   * - vrefp, vrefn
+     - input
+     - References, 1.65 V and 0.15 V
+   * - vcm, vcmi
+     - input
+     - Output common mode 0.90 V, OTA input common mode 0.60 V
+   * - ibias
+     - input
+     - 5 uA sunk by the bench
+   * - clk
+     - input
+     - 512 kHz clock, high for ph1
+   * - rst
+     - input
+     - High shorts Ci1 and Ci2 and clears every comparator latch
+   * - v1_0 to v1_2
+     - output
+     - Stage-1 thermometer code, v1_0 the lowest threshold
+   * - v2_0 to v2_6
+     - output
+     - Stage-2 thermometer code, v2_0 the lowest threshold
+
+The logic ``mash_dsp`` has the ports below.
+
+.. list-table:: Ports of mash_dsp
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Description
+   * - clk, rst_n
+     - 1
+     - 512 kHz; asynchronous active-low reset
+   * - v1_t, v2_t
+     - 3, 7
+     - Thermometer codes from the modulator
+   * - trim_n0, trim_n1, trim_n2
+     - 10
+     - Two's complement, LSB 2^-12
+   * - trim_lo, trim_hi
+     - 8
+     - Two's complement, LSB 2^-14 of the DAC full scale
+   * - test_mode
+     - 1
+     - 1 streams the raw codes {v1_t, v2_t} on dout[9:0]
+   * - dout
+     - 22
+     - Two's complement, dout = 48 * 2^12 * Y
+
+3. Operating conditions
+=======================
+
+The specification is held at the three corners below. Slow is taken at the cold end for
+headroom and fast at the hot end. The OTA rows also run at the other temperature of
+each corner.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss
+     - slow
+     - 1.71 V
+     - -20 C
+     - high
+   * - ff
+     - fast
+     - 1.89 V
+     - 85 C
+     - low
+
+The bench supplies each reference and common mode through 20 ohm to 100 nF, drives the
+clock through 200 ohm with 2 ns edges and each input through 500 ohm, and holds ``rst``
+high for the first 8 cycles after the supply is up.
+
+4. Specification
+================
+
+The table below gives every row of the specification and of the project, with the
+source of each figure. It is written by ``scripts/readme_results.py`` from the same CI
+run as the README's table.
+
+.. results: written by scripts/readme_results.py
+.. end of results
+
+The model rows take their parameters from block runs of the same corner and mismatch
+sample: one static run of the whole netlist gives every capacitor value, the fsum
+weights at 100 kHz and each comparator's threshold (the balance of its preamplifier
+plus its latch pair's threshold difference over the preamplifier's gain), one held DC
+sweep of each OTA in its integrator network gives the centre gain and the clip level
+of the tanh, and the noise bench's estimate sets the model's input noise. The OTA and
+noise runs take the corner's devices without mismatch (design notes, section 5.2).
+
+5. Timing
+=========
+
+ph1 follows CLK high and samples the input; ph2 follows CLK low and integrates. ph1e
+falls at least 3 ns before ph1, and ph2e at least 3 ns before ph2, so that the top
+plates open first in both phases. The comparators decide at the rise of ``lat``, which
+follows the fall of ph1e, and their SR latches hold the codes until the next decision.
+The logic samples v1 and v2 on the rising edge of CLK.
+
+.. list-table:: Timing
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Clock period
+     - 1953.125 ns
+   * - ph1 to ph2 gap
+     - 5 ns or more (transistor row)
+   * - ph1e and ph2e lead
+     - 3 ns or more (transistor rows)
+   * - Code to dout latency of mash_dsp
+     - One cycle: a code sampled at one rising edge of CLK reaches dout at the next
+
+6. Trim procedure
+=================
+
+Each die is trimmed once. A -3 dBFS tone at 1 kHz is applied with ``test_mode`` high
+and at least 4096 words of dout are captured, one signed decimal word a line. The
+command below fits the five trims by least squares, so that the in-band power of the
+output other than the tone is least, and prints the codes for the trim pins.
+
+::
+
+   python3 -m mash.trim CAPTURE
+
+The fit works on windowed spectra from 20 Hz to 8 kHz, carries a prior of 64 codes
+rms on each trim, because the NTF gain (n0, n1 and n2 moved as 1:2:1) is only weakly
+seen in band, and keeps every code within its pin. A capture that is short, garbled,
+in normal mode or not made of thermometer codes is refused.
+
+7. Test mode
+============
+
+With ``test_mode`` high, dout[9:0] carries {v1_t, v2_t} of one sampled cycle with the
+same latency as the normal output, and dout[21:10] is 0. The trims do not act in test
+mode.
+
+8. Layout of integ1
+===================
+
+integ1 is drawn by ``layout/integ1.py`` with ``klayout.db``. OTA 1 sits in the centre
+with its input pair and CMFB devices interdigitated, and each side's three units and
+Ci1 form one common-centroid array with a ring of dummies, the p and n halves mirrored
+about the centre line. Its DRC (KLayout and Magic) and LVS are clean in
+``signoff/integ1.toml``, and every bench that holds integ1 simulates the extracted
+netlist (capacitance only). The picture is made by ``make plots``.
+
+.. image:: integ1_layout.png
+   :width: 600
+
+9. Plots
+========
+
+The plots below are made by ``make plots`` (``scripts/datasheet_plots.py``) from the
+CI run named in section 4.
+
+.. image:: model_spectrum.png
+   :width: 600
+
+.. image:: model_sndr_level.png
+   :width: 600
+
+.. image:: conv_spectrum.png
+   :width: 600
+
+10. Open items
+==============
+
+Every row that is not met is listed in ``signoff/pending`` with its best figure and
+reason, and CI prints that list.

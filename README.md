@@ -99,12 +99,19 @@ Their results are written into `doc/`.
 | `make crossed` | Each block's shortest bench at the crossed corners of `sweeps/corners.toml` |
 | `make mismatch` | The residue of the whole circuit over four mismatch samples at typical |
 | `make noise-check CORNER=tt` | The seeded-transient check of the noise estimate's referral, at 85 C |
+| `make model-record ARGS="+dbfs=-1"` | One record of the real-number model through the logic, nominal values unless `+params=FILE` |
+| `make plots` | The datasheet's plots from the last `signoff run signoff/mash.toml` |
+
+A die is trimmed from a test-mode capture of a -3 dBFS tone with
+`python3 -m mash.trim CAPTURE`, which prints the five trim codes (datasheet, section 6).
 
 ## 3. Tools
 
 The project needs `signoff`, the sign-off command of this machine, together with
-ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK
-under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. The last line
+ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
+`$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (matplotlib only for
+`make plots`). The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, each row with its
 reason and best figure.
@@ -118,8 +125,13 @@ The folders are listed below.
 | `cells/` | One SPICE subcircuit a block, kit devices only |
 | `layout/` | The drawing script of integ1 |
 | `benches/` | ngspice testbenches, one for each row of the specification |
-| `mash/` | Measurement code (SNDR, MASH combination, residue rebuild, power, noise) |
+| `model/` | Real-number SystemVerilog model of the modulator and its benches |
+| `rtl/` | `mash_dsp.sv`, the logic that combines the two stages' codes |
+| `tb/` | Self-checking bench and reset test of the logic |
+| `flow/` | The logic's OpenROAD flow script and its settings |
+| `mash/` | Measurement code (SNDR, MASH combination, residue rebuild, power, noise), model parameters, agreement and trim fit |
+| `scripts/` | Results table, datasheet plots and the layout picture |
 | `tests/` | Unit tests of the measurement code, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `sweeps/` | Configurations of the crossed-corner and mismatch sweeps |
-| `doc/` | Design review, design notes, corner records, performance records and the layout plot |
+| `doc/` | Datasheet, design review, design notes, corner records, performance records and plots |
