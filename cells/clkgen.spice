@@ -22,7 +22,7 @@ XM1gn2  req1    ph2     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 a
 * guard delay
 XM1ap   slow1   req1    vdd    vdd  sky130_fd_pr__pfet_01v8 L=1    W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ slow pull-up
 XM1an   slow1   req1    vss    vss  sky130_fd_pr__nfet_01v8 L=1    W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ sets the ph2 to ph1e gap
-XC1a    slow1   vss     sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                       $ 53 fF
+XC1a    slow1   vss     sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                       $ 0.13 pF, 5 ns gap at ff and -20 C
 XM1bp   early1  slow1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.35 W=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ squares the slow edge
 XM1bn   early1  slow1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XM1cp   early1b early1  vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.35 W=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58
@@ -61,7 +61,7 @@ XM2gn2  req2    ph1     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 a
 * guard delay
 XM2ap   slow2   req2    vdd    vdd  sky130_fd_pr__pfet_01v8 L=1    W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ slow pull-up
 XM2an   slow2   req2    vss    vss  sky130_fd_pr__nfet_01v8 L=1    W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ sets the ph1 to ph2e gap
-XC2a    slow2   vss     sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                       $ 53 fF
+XC2a    slow2   vss     sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                       $ 0.13 pF
 XM2bp   early2  slow2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.35 W=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ squares the slow edge
 XM2bn   early2  slow2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
 XM2cp   early2b early2  vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.35 W=1.5  nf=1 ad=0.435 as=0.435 pd=3.58  ps=3.58

@@ -240,17 +240,20 @@ netlist.
      - met
    * - ``clkgen``
      - non-overlap 4.36 ns at ff_cold, 5.99 to 9.72 ns elsewhere; ph1e and ph2e leads
-       4.73 ns or more
-     - missed at ff_cold
+       4.73 ns or more. With the 0.13 pF guard capacitors, 5.65 ns at ff_cold
+     - missed at ff_cold, then met
    * - ``swing``
      - 0.55 V (ff_cold) to 0.73 V (ss_hot)
      - missed at every crossing
 
-Two rows failed. The clock non-overlap falls to 4.36 ns at ff, 1.89 V and -20 C against
+Two rows failed. The clock non-overlap fell to 4.36 ns at ff, 1.89 V and -20 C against
 its 5 ns row, because the delay elements of ``clkgen`` are fastest there. The clocks
-still do not overlap. The ``swing`` row misses at every crossing, as it does at the
-signed-off corners (section 4.6 of the design notes). Neither is mended yet, and both
-cases are listed in ``signoff/pending`` under the key ``crossed``.
+still did not overlap. Its guard capacitors were enlarged from 53 fF to 0.13 pF
+(section 3.4 of the design notes), and ``clkgen`` alone was run again at all eight
+crossings: 5.65 ns at ff_cold and 7.89 to 13.00 ns elsewhere, met. The other benches of
+this table were not run again after that change. The ``swing`` row misses at every
+crossing, as it does at the signed-off corners (section 4.6 of the design notes). It is
+not mended yet and is listed in ``signoff/pending`` under the key ``crossed``.
 
 4. Mismatch
 ===========

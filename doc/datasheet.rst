@@ -207,9 +207,9 @@ mode.
 ===================
 
 integ1 is drawn by ``layout/integ1.py`` with ``klayout.db``. OTA 1 sits in the centre
-with its input pair and CMFB devices interdigitated, and each side's three units and
-Ci1 form one common-centroid array with a ring of dummies, the p and n halves mirrored
-about the centre line. Its DRC (KLayout and Magic) and LVS are clean in
+with its input pair interdigitated. On each side a five-by-five array holds the three
+sampling units in its middle column and the six units of Ci1 in the columns beside it,
+inside a ring of dummies, and the n half mirrors the p half about the centre line. Its DRC (KLayout and Magic) and LVS are clean in
 ``signoff/integ1.toml``, and every bench that holds integ1 simulates the extracted
 netlist (capacitance only). The picture is made by ``make plots``.
 

@@ -190,9 +190,14 @@ the capacitor corners. They are now 3, 12 and 8 units of 50 fF, and the weights 
 -------------------------------------
 
 At the crossing ff_cold (ff, 1.89 V, -20 C) of ``make crossed`` the gap between ph1
-and ph2 is 4.36 ns against the 5 ns row, and 5.01 ns at the signed-off ff corner. The
-delay elements of ``clkgen`` are fastest there. The clocks still do not overlap. No fix
-has been made yet, and the case is listed in ``signoff/pending``.
+and ph2 was 4.36 ns against the 5 ns row, and 5.01 ns at the signed-off ff corner. The
+delay elements of ``clkgen`` are fastest there. The clocks still did not overlap. Each
+guard delay drives a MIM capacitor through a long NMOS, and the gap follows that
+capacitor by about 16 ps/fF at ff_cold. With 76 fF in place of 53 fF it read 4.73 ns,
+so both guard capacitors are now 8 by 8 um (0.13 pF). The ``clkgen`` bench then reads
+6.62 ns at ff, 8.51 ns at tt and 11.37 ns at ss, and 5.65 to 13.00 ns over the eight
+crossings (``signoff sim`` of ``sweeps/crossed.toml``), with the ph1e and ph2e leads at
+4.72 ns or more.
 
 4. Whole circuit and first integrator
 =====================================

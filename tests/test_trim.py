@@ -109,6 +109,16 @@ def test_fit_gives_back_planted_errors(case):
     assert sndr(k1, k2, codes) > sndr(k1, k2, answer) - 0.1
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the NTF gain (n0, n1, n2 as 1:2:1) is hardly seen in band, "
+                                      "so the fitted codes lie 30 to 130 codes from the exact ones (signoff/pending)")
+@pytest.mark.parametrize("case", ["ntf_up", "ntf_down"])
+def test_each_ntf_trim_within_one_code(case):
+    k1, k2 = levels(case)
+    codes, answer = trim.fit(k1, k2), expected(**CASES[case])
+    for name in ("trim_n0", "trim_n1", "trim_n2"):
+        assert codes[name] == pytest.approx(answer[name], abs=1)
+
+
 def test_planted_cases_are_told_apart():
     up, down = expected(**CASES["ntf_up"]), expected(**CASES["ntf_down"])
     assert ntf_terms(up)[1] == pytest.approx(32.5, abs=0.5)
