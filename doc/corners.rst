@@ -16,8 +16,10 @@ rows run at -20 C and 85 C at each process corner. Every bench that holds integ1
 the drawn layout, and the rest of the circuit is simulated from the schematics.
 
 The table below gives the worst figure of each transistor row at each corner, from
-``signoff sim signoff/mash.toml BENCH --corner C`` runs of the committed circuit on
-2026-12-20. The CI run's figures are in the README.
+the CI run of ``.ci/run`` on 2026-12-20 at commit 2f3b180, the first with the longer
+guard delays of ``clkgen`` (design notes, section 3.4). The OTA, comparator, threshold,
+bias and sum-weight rows did not change with that commit, and their figures are those
+of the runs before it, which the CI run repeated.
 
 .. list-table:: Worst figure of each row at each corner
    :header-rows: 1
@@ -27,29 +29,29 @@ The table below gives the worst figure of each transistor row at each corner, fr
      - ss
      - ff
    * - Residue, % of LSB (at most 4)
-     - 0.52
-     - 0.79
-     - 1.04
+     - 1.25
+     - 1.15
+     - 0.86
    * - Power, uW (at most 160, tt)
-     - 112.6
-     - 104.2
-     - 121.6
+     - 112.8
+     - 104.5
+     - 121.9
    * - Start-up, us (at most 200)
-     - 20.5
-     - 28.1
-     - 21.7
+     - 20.0
+     - 27.9
+     - 20.3
    * - Noise at 85 C, uVrms (at most 40)
      - 35.0
      - 32.8
      - 37.3
    * - Held-sample SNDR, dB (at least 95)
-     - 103.2
-     - 96.9
-     - 105.3
+     - 102.8
+     - 96.8
+     - 105.0
    * - OTA output excursion, V (at most 0.4)
-     - 0.73, missed
-     - 0.69, missed
-     - 0.61, missed
+     - 0.62, missed
+     - 0.66, missed
+     - 0.67, missed
    * - OTA 1 gain, dB (at least 60)
      - 70.27
      - 68.07
@@ -99,13 +101,13 @@ The table below gives the worst figure of each transistor row at each corner, fr
      - 2.005
      - 2.021
    * - Non-overlap, ns (at least 5)
-     - 6.47
-     - 8.69
-     - 5.01
+     - 8.51
+     - 11.37
+     - 6.62
    * - ph1e and ph2e leads, ns (at least 3)
-     - 7.37 / 7.22
-     - 12.45 / 12.27
-     - 4.73 / 4.64
+     - 7.46 / 7.33
+     - 12.56 / 12.38
+     - 4.82 / 4.72
    * - Sum weights of x1 and x2 (3.88 to 4.12, 2.587 to 2.747)
      - 4.008 / 2.669
      - 4.008 / 2.669
@@ -300,7 +302,8 @@ Two of the four samples miss the row. Fitting each DAC unit's own coefficient to
 steps brings the residual back to the level of the run without mismatch, so the units'
 mismatch is what the single DAC coefficient of the printed fit cannot follow. It does not
 track the residue, though, because sample 1 has the largest unit error and the smallest
-residue. The offsets of the two OTAs, which one fitted input offset cannot absorb
-together, are the next candidate. The cause is not isolated, and the case is listed in
-``signoff/pending``. The per-unit fit was run once on the recorded ``mod.dat`` files and
-is not part of the project's measurement code.
+residue. A second fitted offset, at integrator 2's input, brings the four samples to
+0.42 to 1.69% (section 4.7 of the design notes), so the misses are OTA 2's input offset,
+which a rebuild with one offset cannot follow. The case stays listed in
+``signoff/pending``. The per-unit and two-offset fits were run once on the recorded
+``mod.dat`` files and are not part of the project's measurement code.

@@ -146,6 +146,308 @@ source of each figure. It is written by ``scripts/readme_results.py`` from the s
 run as the README's table.
 
 .. results: written by scripts/readme_results.py
+
+The figures below come from the CI run of `.ci/run` on 2026-12-20 at commit 2f3b180
+(`signoff run signoff/mash.toml` and `signoff run signoff/integ1.toml`).
+
+.. list-table:: Specification and project rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Source
+     - Status
+   * - Model: SNDR at -3 dBFS and 1 kHz after trim, worst corner and mismatch sample
+     - at least 76
+     - 80.148
+     - dB
+     - ff sample 6
+     - model
+     - met on the schematic
+   * - Model: SNDR with an ideal analog NTF less trimmed SNDR
+     - at most 3
+     - 0.71725
+     - dB
+     - ff sample 7
+     - model
+     - met on the schematic
+   * - Model: SNDR at -3 dBFS less SNDR at -1 dBFS, both after trim
+     - at most 2
+     - -0.43077
+     - dB
+     - ss sample 7
+     - model
+     - met on the schematic
+   * - Model: SNDR at -3 dBFS and 1 kHz after trim, typical, nominal capacitors
+     - at least 80
+     - 81.573
+     - dB
+     - tt
+     - model
+     - met on the schematic (stretch)
+   * - Model against transistors: rms of the second integrator's output, same samples
+     - at most 5
+     - 0.55968
+     - %
+     - ss
+     - model against transistors, extracted integ1
+     - met on the schematic
+   * - Transistors: second integrator's output against the ideal residue, rms, in stage-1 LSB
+     - at most 4
+     - 1.2539
+     - % of LSB
+     - tt
+     - transistors, extracted integ1
+     - met on the schematic
+   * - Transistors: SNDR of the combined output, 1024 coherent samples, typical
+     - at least 70
+     - 83.487
+     - dB
+     - tt
+     - transistors, extracted integ1
+     - met on the schematic
+   * - Transistors: power from supply, references and bias, ladder currents included
+     - at most 160
+     - 112.83
+     - uW
+     - tt
+     - transistors, extracted integ1
+     - met on the schematic
+   * - Transistors: both OTA output common modes within 50 mV of VCM after a supply ramp
+     - at most 200
+     - 27.87
+     - us
+     - ss
+     - transistors, extracted integ1
+     - met on the schematic
+   * - Transistors: OTA 1 loaded DC gain, each output 0.4 V from its common mode
+     - at least 60
+     - 68.071
+     - dB
+     - ss temp=85
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: OTA 1 differential-loop phase margin, integrating phase
+     - at least 55
+     - 80.792
+     - deg
+     - ff temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: OTA 1 common-mode-loop phase margin
+     - at least 55
+     - 95.754
+     - deg
+     - ss temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: OTA 2 loaded DC gain, each output 0.4 V from its common mode
+     - at least 60
+     - 68.105
+     - dB
+     - ss temp=85
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: OTA 2 differential-loop phase margin, integrating phase
+     - at least 55
+     - 86.358
+     - deg
+     - ff temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: OTA 2 common-mode-loop phase margin
+     - at least 55
+     - 85.326
+     - deg
+     - ss temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Estimate from the OTAs' .noise and kT/C: input-referred noise, 20 Hz to 8 kHz, 85 C
+     - at most 40
+     - 37.318
+     - uVrms
+     - ff temp=85
+     - transistors, extracted integ1
+     - met on the schematic
+   * - Logic: mismatches of the self-checking bench around the model
+     - at most 0
+     - 0
+     -  
+     - tt
+     - RTL in Icarus
+     - met
+   * - Logic: outputs unknown after reset, Icarus
+     - at most 0
+     - 0
+     -  
+     - tt
+     - RTL in Icarus
+     - met
+   * - Logic: worst setup slack of the routed block, slow and fast corners, 5% derate
+     - at least 0
+     - 776.22
+     - ns
+     - tt
+     - routed layout, OpenROAD
+     - met
+   * - Logic: worst hold slack of the routed block, slow and fast corners, 5% derate
+     - at least 0
+     - 0.15
+     - ns
+     - tt
+     - routed layout, OpenROAD
+     - met
+   * - Logic: routing, DRC and antenna violations of the routed block
+     - at most 0
+     - 0
+     -  
+     - tt
+     - routed layout, OpenROAD
+     - met
+   * - Model: trims that the fit holds at a pin end, typical, nominal capacitors
+     - at most 0
+     - 0
+     -  
+     - tt
+     - model
+     - met on the schematic
+   * - Transistors: SNDR of integ1's held input samples, -1 dBFS at 6 kHz
+     - at least 95
+     - 96.841
+     - dB
+     - ss
+     - transistors, extracted integ1
+     - met on the schematic
+   * - Transistors: largest distance of an OTA output from VCM after reset, -1 dBFS at 6 kHz
+     - at most 0.4
+     - 0.66778
+     - V
+     - ff
+     - transistors, extracted integ1
+     - missed on the schematic
+   * - Transistors: OTA 1 differential-loop phase margin, sampling phase
+     - at least 55
+     - 78.538
+     - deg
+     - ff temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: OTA 1 common-mode-loop phase margin, sampling phase
+     - at least 55
+     - 100.03
+     - deg
+     - tt temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: OTA 2 differential-loop phase margin, sampling phase
+     - at least 55
+     - 86.303
+     - deg
+     - ff temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: OTA 2 common-mode-loop phase margin, sampling phase
+     - at least 55
+     - 89.065
+     - deg
+     - ss temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: held output common mode of OTA 1 against its clocked value
+     - at most 10
+     - 1.5421
+     - mV
+     - ss temp=-20
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: held output common mode of OTA 2 against its clocked value
+     - at most 10
+     - 6.9843
+     - mV
+     - ff temp=85
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: comparator input-referred offset, one sigma
+     - at most 3
+     - 2.1583
+     - mV
+     - tt, sigma of 8 samples
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: stage-1 comparator thresholds against +-2/3 of the DAC range
+     - at most 10
+     - 0.085417
+     - %
+     - ff
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: worst stage-2 comparator threshold error, at most a quarter of LSB2
+     - at most 17.6
+     - 0.10529
+     - mV
+     - ff
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: bias current into OTA 1
+     - at least 1.9, at most 2.1
+     - 2.0208
+     - uA
+     - ff
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: bias current into OTA 2
+     - at least 1.9, at most 2.1
+     - 2.0208
+     - uA
+     - ff
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: gap between ph1 and ph2
+     - at least 5
+     - 6.616
+     - ns
+     - ff
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: fall of ph1e ahead of ph1
+     - at least 3
+     - 4.816
+     - ns
+     - ff
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: fall of ph2e ahead of ph2
+     - at least 3
+     - 4.718
+     - ns
+     - ff
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: weight of x1 in the feedforward sum, against the input's
+     - at least 3.88, at most 4.12
+     - 4.0083
+     -  
+     - ss
+     - transistors, schematic
+     - met on the schematic
+   * - Transistors: weight of x2 in the feedforward sum, against the input's
+     - at least 2.587, at most 2.747
+     - 2.669
+     -  
+     - ss
+     - transistors, schematic
+     - met on the schematic
+   * - Extracted integ1: OTA 1 loaded DC gain, each output 0.4 V from its common mode
+     - at least 60
+     - 67.213
+     - dB
+     - ss temp=85
+     - transistors, extracted integ1
+     - met
+
 .. end of results
 
 The model rows take their parameters from block runs of the same corner and mismatch
@@ -219,8 +521,11 @@ netlist (capacitance only). The picture is made by ``make plots``.
 9. Plots
 ========
 
-The plots below are made by ``make plots`` (``scripts/datasheet_plots.py``) from the
-CI run named in section 4.
+The plots below were made by ``scripts/datasheet_plots.py`` from the run folders of the
+CI run named in section 4 (``make plots`` runs it on the last local sign-off run). The
+first is the trimmed -3 dBFS record of the model run with the lowest SNDR, the second
+reruns the model on the typical run's parameters and trims at each input level, and the
+third is the combined output of ``conv`` on transistors.
 
 .. image:: model_spectrum.png
    :width: 600
@@ -235,4 +540,28 @@ CI run named in section 4.
 ==============
 
 Every row that is not met is listed in ``signoff/pending`` with its best figure and
-reason, and CI prints that list.
+reason, and CI prints that list. The open items at the run of section 4 are given below.
+
+.. list-table:: Open items
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - State
+   * - OTA output excursion after reset at -1 dBFS (project row, 0.4 V)
+     - 0.62 to 0.67 V, extracted integ1
+     - The DAC step kicks x1 at each ph2 start. A fix meets the row on the
+       schematic and is not drawn yet
+   * - The same row at the eight crossed corners
+     - 0.55 to 0.73 V
+     - As above
+   * - Residue over four mismatch samples (``make mismatch``)
+     - 1.54 to 10.22% of an LSB (4% allowed)
+     - OTA 2's input offset, which a rebuild with one fitted offset cannot follow
+   * - Each NTF trim within one code of the planted answer (trim test)
+     - 31 to 125 codes off
+     - The NTF gain is hardly seen in band; the fitted codes lose at most 0.1 dB
+
+The flow's violation count holds the router's DRC count, antenna violations and
+unrouted nets. The routed GDS of the logic was not run through the kit's own DRC deck or
+through LVS.

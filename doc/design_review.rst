@@ -13,8 +13,9 @@ The plan was reviewed before any block was designed, and a second reading added
 cases C1 to C3. The first landing of the circuit was reviewed in turn (R15 to R21), and
 a second reader corrected that plan (F1 to F5). Each finding that held is listed in the
 table below with the test or run that covers it. The status column gives what the last
-run of that test or bench showed: the unit tests, and ``signoff sim`` runs at tt, ss and
-ff on 2026-12-20 in which every bench that holds integ1 simulates its extracted layout.
+run of that test or bench showed: the unit tests, and the CI run of ``.ci/run`` on
+2026-12-20 at commit 2f3b180, in which every bench that holds integ1 simulates its
+extracted layout.
 A miss stays listed as a miss.
 
 .. list-table::
@@ -38,7 +39,7 @@ A miss stays listed as a miss.
        plates first.
      - ``tests/test_residue.py`` (under 0.5% with the fix, over 5% nominal), then
        ``mod`` at tt, ss and ff.
-     - Test passes. ``mod``: 0.52% at tt, 0.79% at ss, 1.04% at ff, met
+     - Test passes. ``mod``: 1.25% at tt, 1.15% at ss, 0.86% at ff, met
    * - R2
      - The CMFB control node and the OTA inputs have no DC path, so .op parks them
        and .ac reads a saturated amplifier.
@@ -65,7 +66,7 @@ A miss stays listed as a miss.
      - The whole circuit's rate is measured on ``mod``, and each whole-circuit bench
        gets ``minutes`` of twice its measured time.
      - Section 3 of ``doc/performance.rst`` records the rate and each bench's CPU time.
-     - 7 to 15 cycles a CPU-minute over the whole-circuit benches, ``conv`` 75.5 minutes against 115 allowed, CI wall time 82.8 minutes
+     - 6 to 19 cycles a CPU-minute over the whole-circuit benches, ``conv`` 62.7 minutes against 115 allowed, CI wall time 84.4 minutes
    * - R5
      - The sum node attenuates the signal about 8 times but not a comparator's
        offset, so a 10 mV comparator moves the stage-1 thresholds by 9%.
@@ -110,7 +111,7 @@ A miss stays listed as a miss.
      - serious
      - Each OTA designed for 66 dB or more of loaded gain.
      - ``residue`` at tt, ss and ff beside ``ota1.gain_db`` and ``ota2.gain_db``.
-     - ``ota1.gain_db`` and ``ota2.gain_db`` 68.1 to 71.1 dB. Residue 0.52% at tt, 0.79% at ss, 1.04% at ff, met
+     - ``ota1.gain_db`` and ``ota2.gain_db`` 68.1 to 71.1 dB. Residue 1.25% at tt, 1.15% at ss, 0.86% at ff, met
    * - R11
      - The agreement row with the model's noise on misses 5% in 41% of seeds.
      - serious
@@ -119,7 +120,7 @@ A miss stays listed as a miss.
        first scored cycle.
      - ``tests/test_agree.py``: the model against itself with Ci2 moved by 2% reads
        1.96% at three noise seeds of the input. Then ``agree`` at tt, ss and ff.
-     - Tests pass. ``agree``: 0.67% at tt, 0.11% at ss, 0.28% at ff (limit 5%), met
+     - Tests pass. ``agree``: 0.13% at tt, 0.56% at ss, 0.04% at ff (limit 5%), met
    * - R12
      - 32 discarded cycles are shorter than a 200 us start-up.
      - moderate
@@ -133,14 +134,14 @@ A miss stays listed as a miss.
      - LVT input gates sized for 95 dB of held-sample SNDR at ss and -20 C, and a
        project row at every corner.
      - ``sampling`` at tt, ss and ff (``sampling`` row, 95 dB).
-     - ``sampling``: 103.2 dB at tt, 96.9 dB at ss, 105.3 dB at ff, met
+     - ``sampling``: 102.8 dB at tt, 96.8 dB at ss, 105.0 dB at ff, met
    * - R14
      - A supply ramp under references that are already up forward-biases the PMOS
        switches' wells.
      - minor
      - Every source ramps with the supply, and the clock starts after the ramp.
      - ``startup`` at tt, ss and ff.
-     - ``startup``: 20.5 us at tt, 28.1 us at ss, 21.7 us at ff, met
+     - ``startup``: 20.0 us at tt, 27.9 us at ss, 20.3 us at ff, met
    * - C1
      - Each OTA's loop is faster in ph1, where Cs1 is off its input, so a margin of
        56 degrees in ph2 can be 45 degrees in ph1.
@@ -175,7 +176,7 @@ A miss stays listed as a miss.
        fails.
      - ``tests/test_read_instants.py`` (a planted step after the ph1 fall is not read,
        a late read fails), then ``sampling`` at tt, ss and ff.
-     - Tests pass. ``sampling``: 103.2 dB at tt, 96.9 dB at ss, 105.3 dB at ff, met
+     - Tests pass. ``sampling``: 102.8 dB at tt, 96.8 dB at ss, 105.0 dB at ff, met
    * - R16
      - The residue at tt was a slow drift of x2, and at ff integ1 moved 1.0% less
        charge per volt than c1 = 1/2.
@@ -185,8 +186,8 @@ A miss stays listed as a miss.
        by 1.42% between tt and ff. ``mod`` prints the one-step fit.
      - ``tests/test_read_instants.py`` (0.5 ns of read skew moves the figure, planted
        gain errors of either sign are found), ``mod`` at tt, ss and ff.
-     - Tests pass. Fitted held-input gain error -0.017% at tt, -0.025% at ss, -0.022% at
-       ff. Residue 0.52%, 0.79% and 1.04%, met
+     - Tests pass. Fitted held-input gain error -0.019% at tt, -0.024% at ss, -0.024% at
+       ff. Residue 1.25%, 1.15% and 0.86%, met
    * - R17
      - The noise estimate referred OTA 1's noise through a gain of about 3.3.
      - serious
@@ -203,7 +204,7 @@ A miss stays listed as a miss.
      - Preamplified comparators, matched reference switches, start-up read 10 ns
        before each ph1e and ph2e fall.
      - ``startup`` at tt, ss and ff, an integ2 deck with and without flash3, ``swing``.
-     - ``startup`` 20.5 to 28.1 us, met. x2 stays within 0.73 to 1.08 V at -1 dBFS
+     - ``startup`` 20.0 to 27.9 us, met. x2 stays within 0.73 to 1.06 V at -1 dBFS
        over tt, ss and ff. x1 is covered by F5
    * - R19
      - The OTA and noise benches loaded the OTAs with stale copies of the network.
@@ -257,10 +258,10 @@ A miss stays listed as a miss.
      - No bench's ``minutes`` reaches 120. The mismatch residue and the crossed corners
        are make targets recorded in ``doc/corners.rst``.
      - The CI run's bench times in ``doc/performance.rst``.
-     - ``conv`` took 75.5 minutes of its 115, every other run 27.4 minutes or less, and the CI run 82.8 minutes
+     - ``conv`` took 62.7 minutes of its 115, every other run 28.2 minutes or less, and the CI run 84.4 minutes
    * - F5
      - The DAC step at each ph2 start takes x1 outside VCM +- 0.4 V at -1 dBFS.
      - moderate
      - Project row ``swing``, every OTA output within VCM +- 0.4 V after reset.
      - ``swing`` at tt, ss and ff.
-     - ``swing``: 0.73 V at tt, 0.69 V at ss, 0.61 V at ff, a miss listed in ``signoff/pending``. Three attempts are recorded in ``doc/design_notes.rst``, section 4.6
+     - ``swing``: 0.62 V at tt, 0.66 V at ss, 0.67 V at ff, a miss listed in ``signoff/pending``. Three attempts are recorded in ``doc/design_notes.rst``, section 4.6

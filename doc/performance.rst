@@ -48,11 +48,10 @@ whole-circuit decks were chosen on ``mod`` records of 12 to 60 cycles at tt.
 ==============
 
 The times below are the wall times of each run in the CI run of ``.ci/run`` on
-2026-12-20, read from the run folders. Every run had a core of its own, because CI
-started at most eight runs at once and the other work on the machine ran at the lowest
-priority, so the wall time is within a few percent of the CPU time (``conv`` used
-67.4 CPU-minutes in its first 71.5 minutes). Each bench that holds integ1 simulates the
-extracted netlist.
+2026-12-20 at commit 2f3b180, read from the first and last files of each run folder.
+CI started at most eight runs at once and nothing else ran on the machine, so the wall
+time is within a few percent of the CPU time. Each bench that holds integ1 simulates
+the extracted netlist.
 
 .. list-table:: Time per run, CI run
    :header-rows: 1
@@ -63,61 +62,75 @@ extracted netlist.
      - ``minutes`` allowed
    * - ``conv`` (1160 cycles)
      - tt
-     - 75.5
+     - 62.7
      - 115
-   * - ``sampling`` (266 cycles, ``reltol`` = 1e-4)
-     - tt, ss, ff
-     - 24.5 to 27.4
-     - 90
    * - ``mod`` (160 cycles, ``reltol`` = 3e-4)
      - tt, ss, ff
-     - 20.1 to 24.9
+     - 23.9 to 28.2
+     - 90
+   * - ``sampling`` (266 cycles, ``reltol`` = 1e-4)
+     - tt, ss, ff
+     - 24.9 to 27.5
+     - 90
+   * - ``agree`` (the ``mod`` deck, the parameter runs and the model's integrators)
+     - tt, ss, ff
+     - 19.7 to 23.2
      - 90
    * - ``startup`` (160 cycles)
      - tt, ss, ff
-     - 11.2 to 12.4
+     - 11.0 to 12.4
      - 40
    * - ``swing`` (100 cycles)
      - tt, ss, ff
-     - 10.1 to 10.5
+     - 7.9 to 9.2
      - 30
    * - ``thresholds``
      - tt, ss, ff
-     - 7.9 to 9.5
+     - 8.8 to 9.0
+     - 30 (default)
+   * - ``flow`` (OpenROAD, one thread)
+     - once
+     - 8.7
      - 30 (default)
    * - ``ota2`` (two temperatures)
      - tt, ss, ff
-     - 4.1 to 9.4
+     - 4.1 to 10.0
      - 30 (default)
-   * - ``integ1`` (extracted, two temperatures)
-     - tt, ss, ff
-     - 3.0 to 3.3
-     - 30 (default)
+   * - ``model`` (parameter runs, five records of 65536 samples, trim fits)
+     - tt, and 8 samples at tt, ss and ff
+     - 3.0 to 3.7
+     - 20
    * - ``ota1`` (two temperatures)
      - tt, ss, ff
-     - 1.5 to 2.3
+     - 1.8 to 2.2
      - 30 (default)
    * - ``noise`` (85 C)
      - tt, ss, ff
-     - 1.5 to 1.7
+     - 1.9 to 2.0
      - 30 (default)
-   * - ``comp``, ``clkgen``, ``bias``, ``fsum``
-     - 8 samples, or tt, ss, ff
-     - 0.1 to 0.3
+   * - ``comp``, ``clkgen``, ``bias``, ``fsum``, ``logic``, ``reset``
+     - 8 samples, tt, ss, ff, or once
+     - 0.4 or less
      - 30 (default)
 
-The whole circuit ran at 7 cycles a CPU-minute in ``mod`` (``reltol`` = 3e-4), 10 in
-``swing`` (a -1 dBFS tone), 13 in ``startup`` and 15 in ``conv`` (``bypass`` = 1). The ``minutes`` of each whole-circuit
-bench is about twice the slowest run seen on this machine, which was 43 to 44 minutes for
-``mod`` and ``sampling`` and 20 for ``startup`` while the machine was shared. Twice the
-75.5 minutes of ``conv`` does not fit under CI's 120-minute stop, so ``conv`` has 115.
+The whole circuit ran at 6 to 7 cycles a CPU-minute in ``mod`` (``reltol`` = 3e-4), 11
+to 13 in ``swing`` (a -1 dBFS tone), 13 to 15 in ``startup`` and 18.5 in ``conv``
+(``bypass`` = 1). The ``minutes`` of each whole-circuit bench is about twice the slowest
+run seen on this machine, which was 43 to 44 minutes for ``mod`` and ``sampling`` and 20
+for ``startup`` while the machine was shared. Twice the 75.5 minutes that ``conv`` took
+in an earlier CI run does not fit under CI's 120-minute stop, so ``conv`` has 115. A
+model run spends about 2 minutes on its parameter runs (the whole netlist held static,
+the two OTA transfers and the noise estimate) and about 75 s on its five Icarus records.
 
 4. Sign-off run
 ===============
 
-The CI run of ``.ci/run`` on a fresh clone with an empty HOME, on 2026-12-20, took
-4967 s of wall time (82.8 minutes), with ``conv`` as the long pole. ``signoff run
-signoff/integ1.toml`` took about 4 minutes of it (DRC 9 s, LVS 3 s, extraction 3 s, the
-``integ1`` bench 201 s, the planted layout fault 4 s), and the planted OTA fault of
-``signoff/mash.toml`` 212 s. The 4-sample residue run and the crossed corners are make
-targets outside CI, and their records are in ``doc/corners.rst``.
+The CI run of ``.ci/run`` on a fresh clone with an empty HOME, on 2026-12-20 at commit
+2f3b180, took 5062 s of wall time (84.4 minutes). ``signoff run signoff/integ1.toml``
+took about 5 minutes of it (the ``integ1`` bench 278 s, DRC 11 s, LVS and extraction 3 s
+each, the planted layout fault 4 s). In ``signoff run signoff/mash.toml`` the rows took
+4366 s, with ``conv`` as the long pole from minute 15 to minute 78, and the three
+planted faults 376 s (the OTA fault reruns ``ota1`` at six conditions, the Cs2 fault
+one ``model`` run, the logic fault one ``logic`` run). The 4-sample residue run and the
+crossed corners are make targets outside CI, and their records are in
+``doc/corners.rst``.

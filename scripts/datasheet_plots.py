@@ -66,7 +66,7 @@ def model_spectrum(runs, out):
     name, (folder, figures) = min(runs.items(), key=lambda item: item[1][1]["sndr_db"])
     words = model.read_dout(folder / "level.txt")
     frequency, level = spectrum_dbfs(words / trim.OUTPUT_SCALE, combine_full_scale())
-    plot_spectrum(frequency, level, f"Model, -3 dBFS after trim, {name}: {figures['sndr_db']:.1f} dB SNDR",
+    plot_spectrum(frequency, level, f"Model, -3 dBFS after trim, {name.replace('_sample_', ', sample ')}: {figures['sndr_db']:.1f} dB SNDR",
                   out / "model_spectrum.png")
     return name
 

@@ -46,8 +46,9 @@ def merged(tables):
 def render(rows, run):
     header, rule, body = rows[0], rows[1], rows[2:]
     intro = (f"The table below is copied from the `spec/table.md` files of {run}. The benches "
-             "that hold integ1 (sampling, mod, conv, startup, swing, noise and the integ1 gain "
-             "bench) simulate its netlist extracted from the drawn layout, with every other "
+             "that hold integ1 (sampling, mod, conv, startup, swing, noise, agree, the model's "
+             "parameter runs and the integ1 gain bench) simulate its netlist extracted from "
+             "the drawn layout, with every other "
              "block on its schematic, and the other benches simulate schematics only. A row's "
              "Where column names the corner and conditions of its worst value, and its Status "
              "says \"on the schematic\" wherever any block of the bench was simulated from its "

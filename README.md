@@ -24,25 +24,26 @@ vrefp, vrefn ──► ladder ──taps──► quant2, flash3      clk ──
 
 <!-- results: written by scripts/readme_results.py -->
 The table below is copied from the `spec/table.md` files of the CI run of `.ci/run` on
-2026-12-20 (`signoff run signoff/mash.toml` and `signoff run signoff/integ1.toml`). The
-benches that hold integ1 (sampling, mod, conv, startup, swing, noise and the integ1 gain
-bench) simulate its netlist extracted from the drawn layout, with every other block on
-its schematic, and the other benches simulate schematics only. A row's Where column
-names the corner and conditions of its worst value, and its Status says "on the
-schematic" wherever any block of the bench was simulated from its schematic. Rows that
-are not met are listed, with their reasons, in `signoff/pending`.
+2026-12-20 at commit 2f3b180 (`signoff run signoff/mash.toml` and `signoff run
+signoff/integ1.toml`). The benches that hold integ1 (sampling, mod, conv, startup,
+swing, noise, agree, the model's parameter runs and the integ1 gain bench) simulate its
+netlist extracted from the drawn layout, with every other block on its schematic, and
+the other benches simulate schematics only. A row's Where column names the corner and
+conditions of its worst value, and its Status says "on the schematic" wherever any block
+of the bench was simulated from its schematic. Rows that are not met are listed, with
+their reasons, in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Model: SNDR at -3 dBFS and 1 kHz after trim, worst corner and mismatch sample | at least 76 |  | dB |  |  |  | not measured |
-| Model: SNDR with an ideal analog NTF less trimmed SNDR | at most 3 |  | dB |  |  |  | not measured |
-| Model: SNDR at -3 dBFS less SNDR at -1 dBFS, both after trim | at most 2 |  | dB |  |  |  | not measured |
-| Model: SNDR at -3 dBFS and 1 kHz after trim, typical, nominal capacitors | at least 80 |  | dB |  |  |  | not measured (stretch) |
-| Model against transistors: rms of the second integrator's output, same samples | at most 5 |  | % |  |  |  | not measured |
-| Transistors: second integrator's output against the ideal residue, rms, in stage-1 LSB | at most 4 | 1.0372 | % of LSB | ff | 0.52372 | 1.0372 | met on the schematic |
-| Transistors: SNDR of the combined output, 1024 coherent samples, typical | at least 70 | 83.272 | dB | tt | 83.272 | 83.272 | met on the schematic |
-| Transistors: power from supply, references and bias, ladder currents included | at most 160 | 112.56 | uW | tt | 112.56 | 112.56 | met on the schematic |
-| Transistors: both OTA output common modes within 50 mV of VCM after a supply ramp | at most 200 | 28.141 | us | ss | 20.548 | 28.141 | met on the schematic |
+| Model: SNDR at -3 dBFS and 1 kHz after trim, worst corner and mismatch sample | at least 76 | 80.148 | dB | ff sample 6 | 80.148 | 82.097 | met on the schematic |
+| Model: SNDR with an ideal analog NTF less trimmed SNDR | at most 3 | 0.71725 | dB | ff sample 7 | -0.6656 | 0.71725 | met on the schematic |
+| Model: SNDR at -3 dBFS less SNDR at -1 dBFS, both after trim | at most 2 | -0.43077 | dB | ss sample 7 | -2.0425 | -0.43077 | met on the schematic |
+| Model: SNDR at -3 dBFS and 1 kHz after trim, typical, nominal capacitors | at least 80 | 81.573 | dB | tt | 81.573 | 81.573 | met on the schematic (stretch) |
+| Model against transistors: rms of the second integrator's output, same samples | at most 5 | 0.55968 | % | ss | 0.040046 | 0.55968 | met on the schematic |
+| Transistors: second integrator's output against the ideal residue, rms, in stage-1 LSB | at most 4 | 1.2539 | % of LSB | tt | 0.86173 | 1.2539 | met on the schematic |
+| Transistors: SNDR of the combined output, 1024 coherent samples, typical | at least 70 | 83.487 | dB | tt | 83.487 | 83.487 | met on the schematic |
+| Transistors: power from supply, references and bias, ladder currents included | at most 160 | 112.83 | uW | tt | 112.83 | 112.83 | met on the schematic |
+| Transistors: both OTA output common modes within 50 mV of VCM after a supply ramp | at most 200 | 27.87 | us | ss | 20.032 | 27.87 | met on the schematic |
 | Transistors: OTA 1 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 68.071 | dB | ss temp=85 | 68.071 | 71.067 | met on the schematic |
 | Transistors: OTA 1 differential-loop phase margin, integrating phase | at least 55 | 80.792 | deg | ff temp=-20 | 80.792 | 84.303 | met on the schematic |
 | Transistors: OTA 1 common-mode-loop phase margin | at least 55 | 95.754 | deg | ss temp=-20 | 95.754 | 99.283 | met on the schematic |
@@ -50,13 +51,14 @@ are not met are listed, with their reasons, in `signoff/pending`.
 | Transistors: OTA 2 differential-loop phase margin, integrating phase | at least 55 | 86.358 | deg | ff temp=-20 | 86.358 | 87.413 | met on the schematic |
 | Transistors: OTA 2 common-mode-loop phase margin | at least 55 | 85.326 | deg | ss temp=-20 | 85.326 | 88.448 | met on the schematic |
 | Estimate from the OTAs' .noise and kT/C: input-referred noise, 20 Hz to 8 kHz, 85 C | at most 40 | 37.318 | uVrms | ff temp=85 | 32.847 | 37.318 | met on the schematic |
-| Logic: mismatches of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Logic: outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Logic: worst setup slack of the routed block, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Logic: worst hold slack of the routed block, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Logic: routing, DRC and antenna violations of the routed block | at most 0 |  |  |  |  |  | not measured |
-| Transistors: SNDR of integ1's held input samples, -1 dBFS at 6 kHz | at least 95 | 96.865 | dB | ss | 96.865 | 105.27 | met on the schematic |
-| Transistors: largest distance of an OTA output from VCM after reset, -1 dBFS at 6 kHz | at most 0.4 | 0.73176 | V | tt | 0.61155 | 0.73176 | missed on the schematic |
+| Logic: mismatches of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Logic: outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Logic: worst setup slack of the routed block, slow and fast corners, 5% derate | at least 0 | 776.22 | ns | tt | 776.22 | 776.22 | met |
+| Logic: worst hold slack of the routed block, slow and fast corners, 5% derate | at least 0 | 0.15 | ns | tt | 0.15 | 0.15 | met |
+| Logic: routing, DRC and antenna violations of the routed block | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Model: trims that the fit holds at a pin end, typical, nominal capacitors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Transistors: SNDR of integ1's held input samples, -1 dBFS at 6 kHz | at least 95 | 96.841 | dB | ss | 96.841 | 105.05 | met on the schematic |
+| Transistors: largest distance of an OTA output from VCM after reset, -1 dBFS at 6 kHz | at most 0.4 | 0.66778 | V | ff | 0.61826 | 0.66778 | missed on the schematic |
 | Transistors: OTA 1 differential-loop phase margin, sampling phase | at least 55 | 78.538 | deg | ff temp=-20 | 78.538 | 91.192 | met on the schematic |
 | Transistors: OTA 1 common-mode-loop phase margin, sampling phase | at least 55 | 100.03 | deg | tt temp=-20 | 100.03 | 106.51 | met on the schematic |
 | Transistors: OTA 2 differential-loop phase margin, sampling phase | at least 55 | 86.303 | deg | ff temp=-20 | 86.303 | 91.18 | met on the schematic |
@@ -68,9 +70,9 @@ are not met are listed, with their reasons, in `signoff/pending`.
 | Transistors: worst stage-2 comparator threshold error, at most a quarter of LSB2 | at most 17.6 | 0.10529 | mV | ff | 0.050354 | 0.10529 | met on the schematic |
 | Transistors: bias current into OTA 1 | at least 1.9, at most 2.1 | 2.0208 | uA | ff | 2.0049 | 2.0208 | met on the schematic |
 | Transistors: bias current into OTA 2 | at least 1.9, at most 2.1 | 2.0208 | uA | ff | 2.0049 | 2.0208 | met on the schematic |
-| Transistors: gap between ph1 and ph2 | at least 5 | 5.01 | ns | ff | 5.01 | 8.692 | met on the schematic |
-| Transistors: fall of ph1e ahead of ph1 | at least 3 | 4.731 | ns | ff | 4.731 | 12.446 | met on the schematic |
-| Transistors: fall of ph2e ahead of ph2 | at least 3 | 4.637 | ns | ff | 4.637 | 12.274 | met on the schematic |
+| Transistors: gap between ph1 and ph2 | at least 5 | 6.616 | ns | ff | 6.616 | 11.367 | met on the schematic |
+| Transistors: fall of ph1e ahead of ph1 | at least 3 | 4.816 | ns | ff | 4.816 | 12.563 | met on the schematic |
+| Transistors: fall of ph2e ahead of ph2 | at least 3 | 4.718 | ns | ff | 4.718 | 12.377 | met on the schematic |
 | Transistors: weight of x1 in the feedforward sum, against the input's | at least 3.88, at most 4.12 | 4.0083 |  | ss | 4.0073 | 4.0083 | met on the schematic |
 | Transistors: weight of x2 in the feedforward sum, against the input's | at least 2.587, at most 2.747 | 2.669 |  | ss | 2.6687 | 2.669 | met on the schematic |
 | Extracted integ1: OTA 1 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 67.213 | dB | ss temp=85 | 67.213 | 71.22 | met |
