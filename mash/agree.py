@@ -22,23 +22,8 @@ class AgreeError(RuntimeError):
 
 def circuit_cycles(folder, discard, cycles, vdd):
     """Held input, reference, bits and integrator outputs of each scored cycle, as mod reads them."""
-    options = argparse.Namespace(discard=discard, hold_delay=0.0, vdd=vdd)
-    table = waves.read(folder / "mod.dat")
-    time = table["time"]
-    instants = post.held_instants(table, options, cycles)
-    ends = waves.crossings(time, waves.column(table, "ph2"), vdd / 2, rising=False)
-    following = np.searchsorted(ends, instants, side="right")
-    if np.any(following >= ends.size):
-        raise AgreeError("a scored cycle has no end of ph2")
-    ends = ends[following]
-    bits, _ = post.bits_at(table, ["d1", "d2", "d3"], (instants + ends) / 2, vdd)
-    return {
-        "held": waves.sample(time, waves.column(table, "held"), instants),
-        "vref": waves.sample(time, waves.column(table, "vref"), ends),
-        "bits": bits,
-        "x1": waves.sample(time, waves.column(table, "x1"), instants),
-        "x2": waves.sample(time, waves.column(table, "x2"), instants),
-    }
+    options = argparse.Namespace(discard=discard, cycles=cycles, hold_delay=0.0, vdd=vdd)
+    return post.mod_cycles(waves.read(folder / "mod.dat"), options)[0]
 
 
 def write_stimulus(path, cycles):
@@ -107,9 +92,7 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         header, cells = params.signoff_files()
-        values = params.references() + params.netlist_run(folder / "netlist")
-        values += params.ota_run(folder / "ota1", 1) + params.ota_run(folder / "ota2", 2)
-        values.append(("noise_uv", 0.0, "off"))
+        values = params.block_values(folder) + [("noise_uv", 0.0, "off")]
         parameter_file = folder / "params.txt"
         params.write(parameter_file, values)
 
@@ -121,7 +104,7 @@ def main(argv=None):
         write_stimulus(stimulus, cycles)
         states = run_model(folder, parameter_file, stimulus, args.cycles)
         figures = compare(cycles, states)
-    except (params.ParameterError, AgreeError, post.MeasureError, waves.WaveError, ValueError) as error:
+    except (params.ParameterError, AgreeError, post.MeasureError, ValueError) as error:
         print(f"Error: agree: {error}")
         return 1
     for name, value, source in values:

@@ -86,15 +86,11 @@ def crossing(sweep, signal):
 
 
 def read_columns(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            table = np.array([line.split() for line in handle if line.strip()], dtype=float)
-    except (OSError, ValueError) as error:
-        raise ParameterError(f"cannot read {path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 3:
-        raise ParameterError(f"{path}: malformed table")
-    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+    """A DC sweep written by wrdata, by column name; the sweep is the first column."""
+    table = waves.read(path, scale="v-sweep")
+    if len(table["v-sweep"]) < 3:
+        raise ParameterError(f"{path}: fewer than three sweep points")
+    return table
 
 
 def netlist_run(folder):
@@ -155,13 +151,11 @@ def netlist_run(folder):
     # thresholds: preamplifier balance plus the latch pair's threshold
     # difference referred through the preamplifier's gain
     table = read_columns(folder / "preamps.dat")
-    sweep = table[next(iter(table))]
+    sweep = table["v-sweep"]
     names = [f"q{k}" for k in (1, 2, 3)] + [f"f{k}" for k in range(1, 8)]
     thresholds = []
     for column, comp in zip(names, QUANT + FLASH):
-        if column not in table:
-            raise ParameterError(f"preamps.dat has no column {column}")
-        balance, gain = crossing(sweep, table[column])
+        balance, gain = crossing(sweep, waves.column(table, column))
         if gain <= 0:
             raise ParameterError(f"{comp}: the preamplifier output falls with its input")
         latch_offset = value(f"m.{comp}.xminp.msky130_fd_pr__nfet_01v8", "vth") \
@@ -211,7 +205,7 @@ def ota_run(folder, stage):
         + f"\n.control\n.include {BENCHES / 'model_ota.inc'}\n.endc"
     run_deck(folder, f"ota{stage}", composed(f"model parameters: OTA {stage} transfer", [header, cells], body))
     table = read_columns(folder / "ota_dc.dat")
-    vin, vod = table[next(iter(table))], table["vod"]
+    vin, vod = table["v-sweep"], waves.column(table, "vod")
     _, gain = crossing(vin, vod)
     near = np.abs(vin - vin[np.argmin(np.abs(vod))]) <= 20e-6
     if near.sum() >= 3:
@@ -267,6 +261,12 @@ def references():
     return [("vrefp", 1.65, "bench"), ("vrefn", 0.15, "bench")]
 
 
+def block_values(folder):
+    """References, the static netlist's values and both OTA transfers, each with its run."""
+    return (references() + netlist_run(folder / "netlist")
+            + ota_run(folder / "ota1", 1) + ota_run(folder / "ota2", 2))
+
+
 def main(argv=None):
     options = argparse.ArgumentParser(prog="python3 -m mash.params")
     options.add_argument("--out", required=True)
@@ -274,10 +274,7 @@ def main(argv=None):
     args = options.parse_args(argv)
     folder = Path(args.folder)
     try:
-        values = references()
-        values += netlist_run(folder / "netlist")
-        values += ota_run(folder / "ota1", 1) + ota_run(folder / "ota2", 2)
-        values += noise_run(folder / "noise")
+        values = block_values(folder) + noise_run(folder / "noise")
         write(args.out, values)
     except (ParameterError, ValueError) as error:
         print(f"Error: model parameters: {error}")

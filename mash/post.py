@@ -79,36 +79,51 @@ def sampling(folder, options):
     emit("held_amplitude_v", np.sqrt(2) * np.std(held))
 
 
-def conv(folder, options):
-    table = waves.read(folder / "conv.dat")
+def conv_levels(table, options):
+    """Stage levels at each scored decision, the decision count and the undecided codes."""
     decisions = pick(edges(table, "lat", options.vdd, rising=True), options.discard, options.samples + 2)
     instants = decisions + PERIOD / 4
     bits1, undecided1 = bits_at(table, ["d1", "d2", "d3"], instants, options.vdd)
     bits2, undecided2 = bits_at(table, [f"t{k}" for k in range(1, 8)], instants, options.vdd)
-    stage1, stage2 = combine.stage1_level(bits1), combine.stage2_level(bits2)
+    return combine.stage1_level(bits1), combine.stage2_level(bits2), decisions.size, undecided1 + undecided2
+
+
+def conv(folder, options):
+    stage1, stage2, count, undecided = conv_levels(waves.read(folder / "conv.dat"), options)
     output = combine.combine(stage1, stage2)
     band = options.samples // (2 * noise.OSR)
     emit("sndr_db", spectrum.sndr_db(output, options.tone_bin, band, signal_bins=1))
     emit("stage1_sndr_db", spectrum.sndr_db(stage1[2:], options.tone_bin, band, signal_bins=1))
-    emit("cycles", decisions.size)
-    emit("undecided_codes", undecided1 + undecided2)
+    emit("cycles", count)
+    emit("undecided_codes", undecided)
+
+
+def mod_cycles(table, options):
+    """Held input, reference, bits and integrator outputs of each scored cycle of a mod record.
+
+    The reference is read at the end of the cycle's ph2 and the bits halfway to it;
+    the rest at the held-input instant. Also returns the instants and the undecided count.
+    """
+    time = table["time"]
+    instants = held_instants(table, options, options.cycles)
+    ends = waves.crossings(time, waves.column(table, "ph2"), options.vdd / 2, rising=False)
+    following = np.searchsorted(ends, instants, side="right")
+    if np.any(following >= ends.size):
+        raise MeasureError("a scored cycle has no end of ph2")
+    ends = ends[following]
+    bits, undecided = bits_at(table, ["d1", "d2", "d3"], (instants + ends) / 2, options.vdd)
+    cycles = {name: waves.sample(time, waves.column(table, name), instants) for name in ("held", "x1", "x2")}
+    cycles["vref"] = waves.sample(time, waves.column(table, "vref"), ends)
+    cycles["bits"] = bits
+    return cycles, instants, undecided
 
 
 def mod(folder, options):
     table = waves.read(folder / "mod.dat")
     time = table["time"]
-    instants = held_instants(table, options, options.cycles)
-    ends = waves.crossings(time, waves.column(table, "ph2"), options.vdd / 2, rising=False)
-    ends = np.array([ends[ends > instant][0] if np.any(ends > instant) else np.nan for instant in instants])
-    if np.isnan(ends).any():
-        raise MeasureError("a scored cycle has no end of ph2")
-    bits, undecided = bits_at(table, ["d1", "d2", "d3"], (instants + ends) / 2, options.vdd)
-    level = combine.stage1_level(bits)
-    columns = {name: waves.column(table, name) for name in ("held", "vref", "x1", "x2")}
-    held = waves.sample(time, columns["held"], instants)
-    reference = waves.sample(time, columns["vref"], ends)
-    x1 = waves.sample(time, columns["x1"], instants)
-    x2 = waves.sample(time, columns["x2"], instants)
+    cycles, instants, undecided = mod_cycles(table, options)
+    held, reference, x1, x2 = (cycles[name] for name in ("held", "vref", "x1", "x2"))
+    level = combine.stage1_level(cycles["bits"])
     error, offset = residue.residue_error(held, level, reference, x1, x2)
     emit("residue_error_pct", error)
     emit("residue_offset_uv", offset * 1e6)

@@ -96,12 +96,9 @@ def model_level_sweep(runs, out, work):
 
 
 def conv_spectrum(spec, out):
-    table = waves.read(spec / "conv" / "tt" / "conv.dat")
-    decisions = post.pick(post.edges(table, "lat", 1.8, rising=True), 128, 1026)
-    instants = decisions + post.PERIOD / 4
-    bits1, _ = post.bits_at(table, ["d1", "d2", "d3"], instants, 1.8)
-    bits2, _ = post.bits_at(table, [f"t{k}" for k in range(1, 8)], instants, 1.8)
-    output = combine.combine(combine.stage1_level(bits1), combine.stage2_level(bits2))
+    options = argparse.Namespace(vdd=1.8, discard=128, samples=1024)
+    stage1, stage2, _, _ = post.conv_levels(waves.read(spec / "conv" / "tt" / "conv.dat"), options)
+    output = combine.combine(stage1, stage2)
     frequency, level = spectrum_dbfs(output, combine_full_scale())
     sndr = spectrum.sndr_db(output, 3, 16, signal_bins=1)
     plot_spectrum(frequency, level, f"Transistors (conv, tt), 1024 samples: {sndr:.1f} dB SNDR", out / "conv_spectrum.png")
