@@ -3,6 +3,7 @@
 # =============================================================================
 
 PYTHON  ?= python3
+JOBS_ALL ?= $(shell nproc)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
@@ -17,13 +18,29 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; OPEN (only pending rows fail) exits 0
+# The drawn blocks' configurations run beside the whole modulator's on two
+# cores each, because conv, the longest run, sets the wall time.
+BLOCK_JOBS ?= 2
 signoff:
+	@mkdir -p build
 	@for config in $(RUNS); do \
+		name=$$(basename $$config .toml); \
+		jobs=$$([ $$name = mash ] && echo $(JOBS_ALL) || echo $(BLOCK_JOBS)); \
+		$(SIGNOFF) run -j $$jobs $$config > build/signoff_$$name.log 2>&1 & \
+		echo $$! > build/signoff_$$name.pid; \
+	done; \
+	status=0; \
+	for config in $(RUNS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/signoff_$$name.pid) || status=1; \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		cat build/signoff_$$name.log; \
+	done; \
+	exit $$status
 
-check: layout test signoff
+# The unit tests run beside the sign-off, which is the long part
+check: layout
+	$(MAKE) --no-print-directory -j 2 test signoff
 
 # Drawn integ1, written to build/layout/integ1.gds
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -61,14 +78,12 @@ clean:
 # -----------------------------------------------------------------------------
 # Model and datasheet plots
 # -----------------------------------------------------------------------------
-# One model record through the logic: make model-record [ARGS="+dbfs=-1 +ideal=1"]
-MODEL_SOURCES := model/mash_model_pkg.sv model/mash_model.sv model/model_tb.sv rtl/mash_dsp.sv
-
+# One model record through the logic, in Verilator as the model bench runs it:
+# make model-record [ARGS="+dbfs=-1 +ideal=1"]
 .PHONY: model-record plots
 model-record:
-	mkdir -p build/model
-	iverilog -g2012 -s model_tb -o build/model/model_tb.vvp $(MODEL_SOURCES)
-	vvp -n build/model/model_tb.vvp +out=build/model/dout.txt $(ARGS)
+	$(PYTHON) -m mash.model --build-only --workdir build/model
+	build/model/verilator/model_tb +out=build/model/dout.txt $(ARGS)
 
 # Plots of the datasheet from the last signoff run of signoff/mash.toml
 plots: layout

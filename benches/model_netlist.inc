@@ -63,10 +63,19 @@ Bsn    fsn    0 v = 0.9 - v(sweep)/2
 Rsp    fsp    xdut.sump 1e12
 Rsn    fsn    xdut.sumn 1e12
 
+* -----------------------------------------------------------------------------
+* Operating points
+* -----------------------------------------------------------------------------
+* Newton from the junction guess fails on this netlist after its 100
+* iterations, and gmin stepping then finds the point. noopiter starts with gmin
+* stepping and reaches the same point a third sooner. The ac and dc analyses
+* below each make their own point, and the one that the device probes read is
+* made in the control block ahead of this file.
+.options noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames
-op
 
 * sum weights
 alter @vinp[acmag] = 0.5

@@ -31,7 +31,10 @@ Rd3  d3 0 200
 xsum vdd 0 inp inn x1p x1n vcm vcm vcm ph1 ph1b ph2 ph2b sump sumn fsum
 Clat lat 0 100f
 
-.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+* KLU, trapezoidal integration and device bypass run the record about twice as
+* fast as gear at the same tolerances, and move the held SNDR by less than a
+* quarter of its margin at every corner.
+.options klu method=trap bypass=1 reltol=1e-4 vntol=1e-7 abstol=1e-13
 .save v(ph1) v(ph1e) v(xdut.botp1) v(xdut.botp2) v(xdut.botp3) v(xdut.botn1) v(xdut.botn2) v(xdut.botn3) v(xdut.topp) v(xdut.topn)
 .tran 100n {cycles*1.953125u} 0 100n
 

@@ -353,6 +353,53 @@ OTA's outputs had left their swing in the clocked run. That deck draws its devic
 another order than the whole circuit, so the sample is not the same die as sample 5 of
 ``make mismatch``.
 
+4.8 Residue growing with the record length
+------------------------------------------
+
+The residue of the ``mod`` record grew about as the square of the scored length while
+the one-step error of x2 stayed flat (0.047% of an LSB over 16 cycles, 1.254% over 144
+at tt, CI run of 2f3b180). The waveforms were read at the instants where the charge is
+defined (the held input across the units just after each ph1e fall, x1 and x2 there, the
+reference at integ1's pins at the end of ph2). The same tt record was run at ``reltol``
+= 3e-4 and 1e-4 (copies of the ``mod`` deck, extracted integ1, 160 cycles), and each
+record was rebuilt with one fitted input offset and with a second offset at integrator
+2's input. The table gives the figures.
+
+.. list-table:: Residue of the tt record against the solver's tolerance
+   :header-rows: 1
+
+   * - Setting
+     - 48 cycles
+     - 144 cycles
+     - 144 cycles, two offsets
+     - Offset at integrator 2
+     - One-step rms of x1, x2
+   * - ``reltol`` = 3e-4
+     - 0.108%
+     - 1.254%
+     - 0.333%
+     - -289 uV
+     - 16.0 uV, 6.4 uV
+   * - ``reltol`` = 1e-4
+     - 0.045%
+     - 0.746%
+     - 0.208%
+     - -171 uV
+     - 6.0 uV, 3.5 uV
+
+Most of the one-offset figure is therefore a constant charge lost by the solver in
+each cycle, which acts as an offset at integrator 2's input. Its ramp in x2 cannot be
+absorbed by one input offset, so its share grows with the length. It falls by 41% with
+a three times tighter ``reltol``. Whether the rest of it is the solver's too, or an
+asymmetry of the extracted integ1, was not run (it would take a record at ``reltol`` =
+3e-5). What is left with two offsets, 0.208% at ``reltol`` =
+1e-4, equals the residue of the model's integrators on the same held samples, 0.208%,
+which comes from the OTAs' finite gain. The model therefore lacks no circuit term that
+this record resolves, and no term was added to it. ``mod`` keeps ``reltol`` = 3e-4,
+whose figure lies 0.51% of an LSB from the tighter one, within a quarter of its margin
+(0.69%). Device bypass at the same ``reltol`` read 1.663% and saved under 6% of the
+CPU time on this record, so it is not used in ``mod``.
+
 5. Model
 ========
 

@@ -4,6 +4,8 @@
 
 import argparse
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +16,8 @@ from . import spectrum, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("model/mash_model_pkg.sv", "model/mash_model.sv", "model/model_tb.sv", "rtl/mash_dsp.sv")
+TOP = "model_tb"
+PREFIX = "Vmodel_tb"
 
 SAMPLES = 65536
 DISCARD = 512
@@ -72,7 +76,7 @@ def run_seed():
 
 
 # -----------------------------------------------------------------------------
-# Icarus runs
+# Verilator build and runs
 # -----------------------------------------------------------------------------
 
 def run(command, cwd):
@@ -86,12 +90,54 @@ def run(command, cwd):
     return done.stdout
 
 
+def make_variables(path):
+    """Variables of a makefile written by Verilator, each as a list of words."""
+    try:
+        text = Path(path).read_text().replace("\\\n", " ")
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*\+?=(.*)", line)
+        if match:
+            found.setdefault(match.group(1), []).extend(match.group(2).split())
+    return found
+
+
 def compile_model(workdir, root=ROOT, sources=SOURCES):
+    """Verilate the model bench and build it as one C++ unit, without optimization.
+
+    Every run pays this build. One unit reads the runtime's headers once, and
+    -O0 halves the compile for a record that runs in about a second anyway.
+    """
     missing = [source for source in sources if not (Path(root) / source).is_file()]
     if missing:
         raise ModelError(f"missing source {', '.join(missing)} under {root}")
-    program = Path(workdir).resolve() / "model.vvp"
-    run(["iverilog", "-g2012", "-o", str(program), *sources], root)
+    build = Path(workdir).resolve() / "verilator"
+    if build.exists():
+        shutil.rmtree(build)
+    build.mkdir(parents=True)
+    run(["verilator", "--cc", "--exe", "--main", "--timing", "--timescale", "1ns/100fs",
+         "--top-module", TOP, "--prefix", PREFIX, "-Mdir", str(build), *sources], root)
+
+    variables = make_variables(build / f"{PREFIX}_classes.mk")
+    runtime = Path(run(["verilator", "--getenv", "VERILATOR_ROOT"], root).strip()) / "include"
+    units = [build / f"{name}.cpp" for group in ("VM_CLASSES_FAST", "VM_CLASSES_SLOW",
+                                                 "VM_SUPPORT_FAST", "VM_SUPPORT_SLOW")
+             for name in variables.get(group, [])]
+    units += [runtime / f"{name}.cpp" for group in ("VM_GLOBAL_FAST", "VM_GLOBAL_SLOW")
+              for name in variables.get(group, [])]
+    absent = [str(unit) for unit in units if not unit.is_file()]
+    if len(units) < 2 or absent:
+        raise ModelError(f"Verilator's file list in {build} is empty or names absent files {absent}")
+    (build / "unit.cpp").write_text("".join(f'#include "{unit}"\n' for unit in units))
+
+    switches = ["VM_COVERAGE", "VM_TIMING", "VM_TRACE", "VM_TRACE_FST", "VM_TRACE_VCD", "VM_TRACE_SAIF"]
+    defines = [f"-D{name}={variables.get(name, ['0'])[0]}" for name in switches]
+    program = build / TOP
+    run(["c++", "-O0", "-w", "-faligned-new", "-fcoroutines", "-DVERILATOR=1", "-DVM_SC=0", *defines,
+         f"-I{build}", f"-I{runtime}", f"-I{runtime / 'vltstd'}", "unit.cpp", "-o", str(program),
+         "-pthread", "-latomic"], build)
     return program
 
 
@@ -120,7 +166,7 @@ def record(program, workdir, name, params, dbfs, seed, test_mode, ideal=False, t
     if params is not None:
         settings["params"] = Path(params).resolve()
     settings.update(trims or dict.fromkeys(trim.NAMES, 0))
-    run(["vvp", "-n", str(program), *(f"+{key}={value}" for key, value in settings.items())], root)
+    run([str(program), *(f"+{key}={value}" for key, value in settings.items())], root)
     return read_dout(out)
 
 
@@ -185,10 +231,17 @@ def main(argv=None):
     parser.add_argument("params", nargs="?", help="parameter file, 'name value source' a line")
     parser.add_argument("--workdir", required=True)
     parser.add_argument("--nominal", action="store_true", help="run the model's own nominal values")
+    parser.add_argument("--build-only", action="store_true", help="build the model bench and print its path")
     options = parser.parse_args(argv)
-    if options.nominal == (options.params is not None):
+    if options.build_only:
+        if options.nominal or options.params is not None:
+            parser.error("--build-only takes no parameters")
+    elif options.nominal == (options.params is not None):
         parser.error("give either a parameter file or --nominal")
     try:
+        if options.build_only:
+            print(compile_model(options.workdir))
+            return 0
         seed = run_seed()
         if options.nominal:
             print("param all nominal from mash_model")

@@ -12,6 +12,7 @@ import numpy as np
 from . import combine, noise, power, residue, spectrum, startup, waves
 
 PERIOD = 1 / 512e3
+SHORT_CYCLES = 48              # residue also printed over this many first cycles
 
 
 class MeasureError(RuntimeError):
@@ -127,6 +128,12 @@ def mod(folder, options):
     error, offset = residue.residue_error(held, level, reference, x1, x2)
     emit("residue_error_pct", error)
     emit("residue_offset_uv", offset * 1e6)
+    short = min(SHORT_CYCLES, held.size)
+    emit(f"residue_{short}_cycles_pct", residue.residue_error(*(a[:short] for a in (held, level, reference, x1, x2)))[0])
+    error, offset, second = residue.residue_error(held, level, reference, x1, x2, offsets=2)
+    emit("residue_two_offsets_pct", error)
+    emit("residue_two_offsets_input_uv", offset * 1e6)
+    emit("residue_two_offsets_integ2_uv", second * 1e6)
     for name, value in residue.one_step_fit(held, level, reference, x1, x2).items():
         emit(name, value)
     emit("x2_rms_mv", 1e3 * np.sqrt(np.mean(x2 ** 2)))

@@ -66,8 +66,11 @@ module mash_model (
     load_parameters(parameter_file);
     if (ideal) make_ideal();
 
+    // Two statements keep Verilator from folding 1e-6 * $sqrt(OSR) into one
+    // constant, which moves the last bit of the noise away from Icarus's.
     amplitude   = FULL_SCALE * 10.0 ** (dbfs / 20.0);
-    noise_sigma = noise_on ? noise_uv * 1e-6 * $sqrt(OSR) : 0.0;
+    noise_sigma = noise_on ? noise_uv * 1e-6 : 0.0;
+    noise_sigma = noise_sigma * $sqrt(OSR);
     $display("mash_model: parameters '%s', %.2f dBFS on bin %0d of %0d, seed %0d, noise %0d, ideal %0d",
              parameter_file, dbfs, tone_bin, samples, seed, noise_on, ideal);
   end

@@ -34,8 +34,9 @@ package mash_model_pkg;
   bit  ideal_integrators;
   int  rail_hits;
 
-  real value [PARAMETER_COUNT];
-  bit  seen  [PARAMETER_COUNT];
+  real   value           [PARAMETER_COUNT];
+  bit    seen            [PARAMETER_COUNT];
+  string parameter_names [PARAMETER_COUNT];
 
   // ---------------------------------------------------------------------------
   // Nominal set
@@ -147,20 +148,27 @@ package mash_model_pkg;
   endfunction
 
   function automatic bit plusarg_flag(input string name, input bit fallback);
-    int number = plusarg_int(name, fallback);
+    int number = plusarg_int(name, int'(fallback));
     if (number != 0 && number != 1) $fatal(1, "+%s=%0d must be 0 or 1", name, number);
-    return number;
+    return number == 1;
   endfunction
 
   // ---------------------------------------------------------------------------
   // Parameter file
   // ---------------------------------------------------------------------------
-  function automatic int parameter_index(input string name);
-    string listed;
+  // Names are taken from nominal_line once, into a table. A lookup through
+  // nominal_line itself grows Verilator's C++ output to 22 MB.
+  task automatic index_names();
+    string name;
     for (int index = 0; index < PARAMETER_COUNT; index++) begin
-      void'($sscanf(nominal_line(index), "%s", listed));
-      if (listed == name) return index;
+      void'($sscanf(nominal_line(index), "%s", name));
+      parameter_names[index] = name;
     end
+  endtask
+
+  function automatic int parameter_index(input string name);
+    for (int index = 0; index < PARAMETER_COUNT; index++)
+      if (parameter_names[index] == name) return index;
     return -1;
   endfunction
 
@@ -170,13 +178,25 @@ package mash_model_pkg;
     return value[index];
   endfunction
 
+  // Each count is tried on its own because Verilator's $sscanf returns -1,
+  // not the count matched, when the line ends before the last conversion.
+  function automatic int word_count(input string line);
+    string first, second, third, fourth;
+    if ($sscanf(line, "%s %s %s %s", first, second, third, fourth) == 4) return 4;
+    if ($sscanf(line, "%s %s %s", first, second, third) == 3) return 3;
+    if ($sscanf(line, "%s %s", first, second) == 2) return 2;
+    if ($sscanf(line, "%s", first) == 1) return 1;
+    return 0;
+  endfunction
+
   task automatic store_line(input string line, input string where);
-    string name, number, source, extra;
+    string name, number;
     int    count;
     int    index;
 
-    count = $sscanf(line, "%s %s %s %s", name, number, source, extra);
-    if (count <= 0 || name[0] == "#") return;
+    count = word_count(line);
+    void'($sscanf(line, "%s %s", name, number));
+    if (count == 0 || name.substr(0, 0) == "#") return;
     if (count != 3 || !is_number(number, 0))
       $fatal(1, "%s: expected 'name value source', got '%s'", where, line);
 
@@ -242,8 +262,7 @@ package mash_model_pkg;
 
     check_ascending("vrefn vrefp", vrefn, vrefp);
     foreach (value[index]) begin
-      string name;
-      void'($sscanf(nominal_line(index), "%s", name));
+      string name = parameter_names[index];
       if (name.substr(0, 1) == "th") continue;
       if (name.substr(0, 1) == "cp" || name == "noise_uv" || name.substr(0, 3) == "vref")
         check_not_negative(name, value[index]);
@@ -266,6 +285,7 @@ package mash_model_pkg;
     int    file;
     int    number = 0;
 
+    index_names();
     foreach (seen[index]) seen[index] = 0;
     if (path == "") begin
       for (int index = 0; index < PARAMETER_COUNT; index++)
@@ -280,11 +300,8 @@ package mash_model_pkg;
       $fclose(file);
     end
 
-    foreach (seen[index]) begin
-      string name;
-      void'($sscanf(nominal_line(index), "%s", name));
-      if (!seen[index]) $fatal(1, "%s: parameter %s is missing", path, name);
-    end
+    foreach (seen[index])
+      if (!seen[index]) $fatal(1, "%s: parameter %s is missing", path, parameter_names[index]);
     ideal_integrators = 0;
     rail_hits         = 0;
     apply_values();

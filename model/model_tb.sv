@@ -49,11 +49,11 @@ module model_tb;
     discard   = plusarg_int("discard", 512);
     samples   = plusarg_int("samples", 65536);
     test_mode = plusarg_flag("test_mode", 0);
-    trim_n0   = trim_value("trim_n0", 10);
-    trim_n1   = trim_value("trim_n1", 10);
-    trim_n2   = trim_value("trim_n2", 10);
-    trim_lo   = trim_value("trim_lo", 8);
-    trim_hi   = trim_value("trim_hi", 8);
+    trim_n0   = 10'(trim_value("trim_n0", 10));
+    trim_n1   = 10'(trim_value("trim_n1", 10));
+    trim_n2   = 10'(trim_value("trim_n2", 10));
+    trim_lo   = 8'(trim_value("trim_lo", 8));
+    trim_hi   = 8'(trim_value("trim_hi", 8));
     if (discard < 0) $fatal(1, "+discard=%0d is negative", discard);
     if (samples < 1) $fatal(1, "+samples=%0d is too short", samples);
 

@@ -2,6 +2,7 @@
 # test_agree.py   Agreement figure and the model's integrators
 # =============================================================================
 
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -146,3 +147,92 @@ def test_common_mode_of_unequal_sides_does_not_accumulate(tmp_path):
     held, level = cycles["held"], (2 * bits[:-1].sum(axis=1) - 3) / 3
     expected = cycles["x1"][0] + np.cumsum(3 * unit * (held - level * DAC_VOLTS) / integrating)
     assert np.max(np.abs(states_model[:, 0] - expected)) < 1e-3 * np.max(np.abs(expected))
+
+
+# -----------------------------------------------------------------------------
+# Rows that tie the model's OTA terms to the transistors
+# -----------------------------------------------------------------------------
+
+def row_limit(name):
+    rows = tomllib.loads((ROOT / "signoff" / "mash.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
+
+
+def leak_figures(model_leaks, circuit_leaks):
+    figures = {}
+    for index, (model, circuit) in enumerate(zip(model_leaks, circuit_leaks), 1):
+        figures[f"model_step_leak{index}_ppm"] = model
+        figures[f"circuit_step_leak{index}_ppm"] = circuit
+    return figures
+
+
+def test_leak_difference_known_answer_in_both_orders():
+    assert agree.leak_difference_pct(leak_figures((150, 200), (100, 200))) == pytest.approx(50.0)
+    assert agree.leak_difference_pct(leak_figures((200, 150), (200, 100))) == pytest.approx(50.0)
+    assert agree.leak_difference_pct(leak_figures((50, 190), (100, 200))) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("circuit", [(0.0, 100.0), (100.0, -5.0), (np.nan, 100.0)])
+def test_leak_difference_without_a_circuit_leak_fails(circuit):
+    with pytest.raises(agree.AgreeError):
+        agree.leak_difference_pct(leak_figures((100.0, 100.0), circuit))
+
+
+def model_against_model(tmp_path, names, factor):
+    """Step figures of the model with parameters moved, against the nominal model as the circuit."""
+    cycles = loop_cycles()
+    nominal = scaled_parameters(tmp_path / "nominal.params", set(), 1.0)
+    moved = scaled_parameters(tmp_path / "moved.params", names, factor)
+    as_circuit = dict(cycles)
+    as_circuit["x1"], as_circuit["x2"] = agree.model_series(cycles, model_states(tmp_path, nominal, cycles))
+    return agree.compare(as_circuit, model_states(tmp_path, moved, cycles))
+
+
+def test_same_model_reads_no_leak_difference(tmp_path):
+    figures = model_against_model(tmp_path, set(), 1.0)
+    assert agree.leak_difference_pct(figures) < 1e-6
+
+
+@pytest.mark.parametrize("names", [{"gain1"}, {"gain2"}])
+def test_halved_gain_fails_the_step_row(tmp_path, names):
+    figures = model_against_model(tmp_path, names, 0.5)
+    assert agree.leak_difference_pct(figures) > row_limit("model_steps")
+    assert agree.leak_difference_pct(figures) == pytest.approx(100.0, rel=0.1)
+
+
+def tanh_table(gain, vsat, span=2e-3, step=5e-6):
+    sweep = np.arange(-span / 2, span / 2 + step / 2, step)
+    return {"v-sweep": sweep + 0.6, "vod": vsat * np.tanh(gain * sweep / vsat)}
+
+
+def test_transfer_of_the_same_tanh_reads_zero():
+    tables = {1: tanh_table(4000, 1.3), 2: tanh_table(3000, 1.4)}
+    values = {"gain1": 4000, "vsat1": 1.3, "gain2": 3000, "vsat2": 1.4}
+    assert agree.transfer_error_pct(tables, values) < 0.5
+
+
+@pytest.mark.parametrize("name, factor, expected", [
+    ("gain1", 0.5, 50.0), ("gain2", 0.5, 50.0), ("gain1", 2.0, 100.0), ("vsat1", 0.5, 100.0), ("vsat2", 0.5, 100.0),
+])
+def test_moved_model_parameter_fails_the_transfer_row(name, factor, expected):
+    tables = {1: tanh_table(4000, 1.3), 2: tanh_table(3000, 1.4)}
+    values = {"gain1": 4000, "vsat1": 1.3, "gain2": 3000, "vsat2": 1.4}
+    values[name] *= factor
+    found = agree.transfer_error_pct(tables, values)
+    assert found == pytest.approx(expected, abs=1.0)
+    assert found > row_limit("model_transfer")
+
+
+def test_transfer_that_never_reaches_the_swing_fails():
+    tables = {1: tanh_table(4000, 0.7), 2: tanh_table(3000, 1.4)}
+    values = {"gain1": 4000, "vsat1": 1.3, "gain2": 3000, "vsat2": 1.4}
+    with pytest.raises(agree.AgreeError):
+        agree.transfer_error_pct(tables, values)
+
+
+def test_transfer_with_a_garbled_sweep_fails():
+    table = tanh_table(4000, 1.3)
+    table["vod"] = np.concatenate([table["vod"], table["vod"][::-1]])
+    table["v-sweep"] = np.concatenate([table["v-sweep"], table["v-sweep"][::-1]])
+    with pytest.raises(agree.AgreeError):
+        agree.transfer_error_pct({1: table, 2: tanh_table(3000, 1.4)}, {"gain1": 4000, "vsat1": 1.3, "gain2": 3000, "vsat2": 1.4})

@@ -1,3 +1,10 @@
+# =============================================================================
+# test_model_procedure.py   Model bench procedure, records and Verilator build
+# =============================================================================
+
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -7,6 +14,7 @@ import planted
 from test_trim import capture_words, expected
 
 UNIT_ERRORS = (0.003, -0.002, 0.001)
+NOMINAL = Path(__file__).resolve().parent / "cases" / "model_nominal.params"
 
 
 def figures(text):
@@ -79,6 +87,73 @@ def test_record_leaves_no_stale_output(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "run", lambda command, cwd: "")
     with pytest.raises(model.ModelError, match="cannot read"):
         model.record("model.vvp", tmp_path, "capture", None, -3.0, 1, True)
+
+
+# -----------------------------------------------------------------------------
+# Verilator build
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("verilator"))
+
+
+def record_words(program, folder, *plusargs):
+    out = folder / "words.txt"
+    model.run([str(program), f"+out={out}", *plusargs], folder)
+    return trim.read_words(out)
+
+
+def test_built_model_gives_the_behavioural_codes(program, tmp_path):
+    count, discard, tone_bin = 4096, 512, 5
+    words = record_words(program, tmp_path, f"+params={NOMINAL}", "+ideal=1", "+noise=0", "+test_mode=1",
+                         f"+samples={count}", f"+bin={tone_bin}", f"+discard={discard}")
+    k1, k2 = trim.split_words(words)
+
+    # Word i of the capture holds the codes of loop index discard - 1 + i.
+    bits1, bits2, _ = behavioural.run(behavioural.tone(count + discard, tone_bin, count))
+    assert np.array_equal(k1, 2 * bits1[discard - 1:-1].sum(axis=1) - 3)
+    assert np.array_equal(k2, 2 * bits2[discard - 1:-1].sum(axis=1) - 7)
+    assert set(k1) == {-3, -1, 1, 3}
+
+
+@pytest.mark.parametrize("test_mode", [0, 1])
+def test_built_model_matches_icarus_word_for_word(program, tmp_path, test_mode):
+    image = tmp_path / "model.vvp"
+    model.run(["iverilog", "-g2012", "-s", model.TOP, "-o", str(image), *model.SOURCES], model.ROOT)
+    settings = [f"+params={NOMINAL}", "+samples=4096", "+bin=5", "+seed=3", f"+test_mode={test_mode}",
+                "+trim_n0=-40", "+trim_n1=-90", "+trim_n2=-45", "+trim_lo=5", "+trim_hi=-3"]
+    built = record_words(program, tmp_path, f"+states={tmp_path / 'built_states.txt'}", *settings)
+    model.run(["vvp", "-n", str(image), f"+out={tmp_path / 'icarus.txt'}",
+               f"+states={tmp_path / 'icarus_states.txt'}", *settings], tmp_path)
+    icarus = trim.read_words(tmp_path / "icarus.txt")
+    assert built.size == 4096
+    assert np.array_equal(built, icarus)
+
+    # states to all 16 printed digits
+    assert (tmp_path / "built_states.txt").read_text() == (tmp_path / "icarus_states.txt").read_text()
+
+
+def test_build_with_a_garbled_source_fails(tmp_path):
+    for source in model.SOURCES:
+        (tmp_path / source).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(model.ROOT / source, tmp_path / source)
+    path = tmp_path / "model" / "mash_model.sv"
+    path.write_text(path.read_text().replace("endmodule", "endmodul"))
+    with pytest.raises(model.ModelError, match="verilator exited"):
+        model.compile_model(tmp_path / "build", root=tmp_path)
+
+
+def test_make_variables_join_continued_lines(tmp_path):
+    path = tmp_path / "classes.mk"
+    path.write_text("# comment\nVM_TIMING = 1\nVM_CLASSES_FAST += \\\n  Vtop \\\n  Vtop__main \\\n\n"
+                    "VM_GLOBAL_FAST += \\\n  verilated \\\n")
+    found = model.make_variables(path)
+    assert found["VM_TIMING"] == ["1"]
+    assert found["VM_CLASSES_FAST"] == ["Vtop", "Vtop__main"]
+    assert found["VM_GLOBAL_FAST"] == ["verilated"]
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.make_variables(tmp_path / "absent.mk")
 
 
 # -----------------------------------------------------------------------------
@@ -201,3 +276,11 @@ def test_command_fails_on_a_bad_seed_or_missing_params(tmp_path, monkeypatch, ca
     assert "cannot read the parameter file" in capsys.readouterr().out
     with pytest.raises(SystemExit):
         model.main(["--workdir", str(tmp_path)])
+    with pytest.raises(SystemExit):
+        model.main(["--build-only", "--nominal", "--workdir", str(tmp_path)])
+
+
+def test_build_only_prints_the_program(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model, "compile_model", lambda workdir: tmp_path / "verilator" / "model_tb")
+    assert model.main(["--build-only", "--workdir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip() == str(tmp_path / "verilator" / "model_tb")

@@ -12,12 +12,21 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 
 
+def configuration(folder, rows=(("gain", "ota1.gain_db", "Gain"), ("drawn", "ota1.gain_db", "Drawn gain"))):
+    config = folder / "signoff" / "x.toml"
+    config.parent.mkdir(exist_ok=True)
+    config.write_text("".join(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\nabout = "{about}"\n'
+                              for name, figure, about in rows))
+    return ["--configs", str(config)]
+
+
 def test_table_replaces_the_marked_block(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text(f"intro\n{readme_results.START}\nold\n{readme_results.END}\nafter\n")
     table = tmp_path / "table.md"
     table.write_text(TABLE)
-    assert readme_results.main([str(table), "--readme", str(readme), "--run", "the test run"]) == 0
+    assert readme_results.main([str(table), "--readme", str(readme), "--run", "the test run",
+                                *configuration(tmp_path)]) == 0
     text = readme.read_text()
     assert "\nold\n" not in text and "| Gain | at least 60 | 70.3 |" in text and text.endswith("after\n")
     assert "the test run" in text and "schematic" in text
@@ -41,12 +50,32 @@ def test_tables_of_several_runs_are_merged_and_headers_checked(tmp_path):
     first, second = tmp_path / "first.md", tmp_path / "second.md"
     first.write_text(TABLE)
     second.write_text(TABLE.replace("| Gain |", "| Drawn gain |"))
-    assert readme_results.main([str(first), str(second), "--readme", str(readme), "--run", "x"]) == 0
+    assert readme_results.main([str(first), str(second), "--readme", str(readme), "--run", "x",
+                                *configuration(tmp_path)]) == 0
     text = readme.read_text()
     assert text.index("| Gain |") < text.index("| Drawn gain |")
     second.write_text(TABLE.replace("| Row |", "| Name |"))
     with pytest.raises(ValueError):
-        readme_results.main([str(first), str(second), "--readme", str(readme), "--run", "x"])
+        readme_results.main([str(first), str(second), "--readme", str(readme), "--run", "x", *configuration(tmp_path)])
+
+
+def test_status_names_the_extracted_block_only_where_the_bench_held_it(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"{readme_results.START}\n{readme_results.END}\n")
+    table = tmp_path / "table.md"
+    table.write_text(TABLE + "| Residue | at most 4 | 1.2 | % | tt | 0.8 | 1.2 | met on the schematic |\n"
+                     "| Swing | at most 0.4 | 0.7 | V | ff | 0.6 | 0.7 | missed on the schematic |\n")
+    rows = (("gain", "ota1.gain_db", "Gain"), ("residue", "mod.residue_error_pct", "Residue"),
+            ("swing", "swing.excursion_v", "Swing"))
+    assert readme_results.main([str(table), "--readme", str(readme), "--run", "x",
+                                *configuration(tmp_path, rows)]) == 0
+    text = readme.read_text()
+    assert "| 70.8 | met on the schematic |" in text
+    assert "| Residue | at most 4 | 1.2 | % | tt | 0.8 | 1.2 | met, integ1 extracted |" in text
+    assert "| missed, integ1 extracted |" in text
+    table.write_text(TABLE.replace("| Gain |", "| Unknown row |"))
+    with pytest.raises(ValueError):
+        readme_results.main([str(table), "--readme", str(readme), "--run", "x", *configuration(tmp_path, rows)])
 
 
 def test_datasheet_table_names_each_source(tmp_path):

@@ -9,7 +9,7 @@ PERIOD = 1 / 512e3
 REFERENCE = 1.5
 
 
-def circuit_like(cycles=160, reference_error=-160e-6, skew=5e-9, offset=15e-6):
+def circuit_like(cycles=160, reference_error=-160e-6, skew=5e-9, offset=15e-6, integ2_offset=0.0):
     """A behavioural loop in volts whose references, sampling instant and input differ from nominal."""
     frequency, amplitude = 3e3, 0.6
     nominal = np.arange(cycles) * PERIOD
@@ -21,7 +21,7 @@ def circuit_like(cycles=160, reference_error=-160e-6, skew=5e-9, offset=15e-6):
         states[n] = x1, x2
         y = held[n] / REFERENCE + behavioural.A1 * x1 / REFERENCE + behavioural.A2 * x2 / REFERENCE
         levels[n] = stage1_level([behavioural.stage1_bits(y)])[0]
-        x1, x2 = x1 + 0.5 * (held[n] + offset - levels[n] * reference[n]), x2 + 0.75 * x1
+        x1, x2 = x1 + 0.5 * (held[n] + offset - levels[n] * reference[n]), x2 + 0.75 * (x1 + integ2_offset)
     ideal_input = amplitude * np.sin(2 * np.pi * frequency * nominal)
     return held, levels, reference, states[:, 0], states[:, 1], ideal_input
 
@@ -51,6 +51,29 @@ def test_error_is_in_stage1_lsb_referred_to_x2():
     wobble[0] = 0.0
     error, _ = residue.residue_error(held, levels, reference, x1, x2 + wobble)
     assert error == pytest.approx(1.0, rel=0.03)
+
+
+def test_second_offset_is_found_in_either_sign():
+    for planted in (-1.2e-3, 0.6e-3):
+        held, levels, reference, x1, x2, _ = circuit_like(integ2_offset=planted)
+        one, _ = residue.residue_error(held, levels, reference, x1, x2)
+        two, first, second = residue.residue_error(held, levels, reference, x1, x2, offsets=2)
+        assert one > 2 and two < 0.5
+        assert second == pytest.approx(planted, rel=0.01)
+        assert first == pytest.approx(15e-6, abs=2e-6)
+
+
+def test_second_offset_is_zero_where_none_is_planted():
+    held, levels, reference, x1, x2, _ = circuit_like()
+    one, offset = residue.residue_error(held, levels, reference, x1, x2)
+    two, first, second = residue.residue_error(held, levels, reference, x1, x2, offsets=2)
+    assert two <= one and abs(second) < 1e-7 and first == pytest.approx(offset, rel=1e-3)
+
+
+def test_offset_count_other_than_one_or_two_fails():
+    held, levels, reference, x1, x2, _ = circuit_like()
+    with pytest.raises(ValueError):
+        residue.residue_error(held, levels, reference, x1, x2, offsets=3)
 
 
 @pytest.mark.parametrize("damage", ["short", "nan", "unequal"])

@@ -111,7 +111,7 @@ A die is trimmed from a test-mode capture of a -3 dBFS tone with
 
 The project needs `signoff`, the sign-off command of this machine, together with
 ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog,
-Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
+Verilator 5 with a C++ compiler (the model's records), Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under
 `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (matplotlib only for
 `make plots`). The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
