@@ -38,9 +38,7 @@ signoff:
 	done; \
 	exit $$status
 
-# The unit tests run beside the sign-off, which is the long part
-check: layout
-	$(MAKE) --no-print-directory -j 2 test signoff
+check: layout test signoff
 
 # Drawn integ1, written to build/layout/integ1.gds
 PYTHON_EXE ?= /opt/eda/bin/python3

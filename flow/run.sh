@@ -27,6 +27,9 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
+# A caller's make passes its jobs down, and ORFS's stages race under -j, so the
+# flow's make starts with none of the caller's flags.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 TIMEFORMAT='%R %U %S'
 { time make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" MASH_ROOT="$root" \
