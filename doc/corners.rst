@@ -16,10 +16,10 @@ rows run at -20 C and 85 C at each process corner. Every bench that holds integ1
 the drawn layout, and the rest of the circuit is simulated from the schematics.
 
 The table below gives the worst figure of each transistor row at each corner, from
-the CI run of ``.ci/run`` on 2026-12-20 at commit 2f3b180, the first with the longer
-guard delays of ``clkgen`` (design notes, section 3.4). The OTA, comparator, threshold,
-bias and sum-weight rows did not change with that commit, and their figures are those
-of the runs before it, which the CI run repeated.
+the CI run of ``.ci/run`` on 2026-12-21 at commit cb01ab3. That commit changed the
+solver settings of ``sampling`` and ``startup`` and ran the residue, power and
+agreement in one ``mod`` run a corner. The other benches did not change, and the CI
+run repeated their figures.
 
 .. list-table:: Worst figure of each row at each corner
    :header-rows: 1
@@ -29,25 +29,37 @@ of the runs before it, which the CI run repeated.
      - ss
      - ff
    * - Residue, % of LSB (at most 4)
-     - 1.25
-     - 1.15
-     - 0.86
+     - 1.08
+     - 0.82
+     - 0.35
+   * - Agreement of x2's rms, model against transistors, % (at most 5)
+     - 0.13
+     - 0.56
+     - 0.04
+   * - Leak difference, model against transistors, % (at most 60)
+     - 22.9
+     - 42.1
+     - 16.5
+   * - OTA gain at 0.4 V, model against held transfer, % (at most 40)
+     - 24.2
+     - 25.9
+     - 19.9
    * - Power, uW (at most 160, tt)
      - 112.8
      - 104.5
      - 121.9
    * - Start-up, us (at most 200)
-     - 20.0
-     - 27.9
+     - 19.9
+     - 27.7
      - 20.3
    * - Noise at 85 C, uVrms (at most 40)
      - 35.0
      - 32.8
      - 37.3
    * - Held-sample SNDR, dB (at least 95)
-     - 102.8
-     - 96.8
-     - 105.0
+     - 102.9
+     - 96.9
+     - 105.1
    * - OTA output excursion, V (at most 0.4)
      - 0.62, missed
      - 0.66, missed

@@ -147,8 +147,10 @@ run as the README's table.
 
 .. results: written by scripts/readme_results.py
 
-The figures below come from the CI run of `.ci/run` on 2026-12-20 at commit 2f3b180
-(`signoff run signoff/mash.toml` and `signoff run signoff/integ1.toml`).
+The figures below come from the CI run of `.ci/run` on 2026-12-21 at commit cb01ab3
+(`signoff run signoff/mash.toml` and `signoff run signoff/integ1.toml`), with the three
+rows of the routed logic from `make -j 2 bench BENCH=flow` on commit dd6d08f, because
+the flow stopped in that CI run.
 
 .. list-table:: Specification and project rows
    :header-rows: 1
@@ -166,63 +168,63 @@ The figures below come from the CI run of `.ci/run` on 2026-12-20 at commit 2f3b
      - dB
      - ff sample 6
      - model
-     - met on the schematic
+     - met, integ1 extracted
    * - Model: SNDR with an ideal analog NTF less trimmed SNDR
      - at most 3
      - 0.71725
      - dB
      - ff sample 7
      - model
-     - met on the schematic
+     - met, integ1 extracted
    * - Model: SNDR at -3 dBFS less SNDR at -1 dBFS, both after trim
      - at most 2
      - -0.43077
      - dB
      - ss sample 7
      - model
-     - met on the schematic
+     - met, integ1 extracted
    * - Model: SNDR at -3 dBFS and 1 kHz after trim, typical, nominal capacitors
      - at least 80
      - 81.573
      - dB
      - tt
      - model
-     - met on the schematic (stretch)
+     - met, integ1 extracted (stretch)
    * - Model against transistors: rms of the second integrator's output, same samples
      - at most 5
      - 0.55968
      - %
      - ss
      - model against transistors, extracted integ1
-     - met on the schematic
+     - met, integ1 extracted
    * - Transistors: second integrator's output against the ideal residue, rms, in stage-1 LSB
      - at most 4
-     - 1.2539
+     - 1.0777
      - % of LSB
      - tt
      - transistors, extracted integ1
-     - met on the schematic
+     - met, integ1 extracted
    * - Transistors: SNDR of the combined output, 1024 coherent samples, typical
      - at least 70
      - 83.487
      - dB
      - tt
      - transistors, extracted integ1
-     - met on the schematic
+     - met, integ1 extracted
    * - Transistors: power from supply, references and bias, ladder currents included
      - at most 160
      - 112.83
      - uW
      - tt
      - transistors, extracted integ1
-     - met on the schematic
+     - met, integ1 extracted
    * - Transistors: both OTA output common modes within 50 mV of VCM after a supply ramp
      - at most 200
-     - 27.87
+     - 27.711
      - us
      - ss
      - transistors, extracted integ1
-     - met on the schematic
+     - met, integ1 extracted
    * - Transistors: OTA 1 loaded DC gain, each output 0.4 V from its common mode
      - at least 60
      - 68.071
@@ -271,7 +273,7 @@ The figures below come from the CI run of `.ci/run` on 2026-12-20 at commit 2f3b
      - uVrms
      - ff temp=85
      - transistors, extracted integ1
-     - met on the schematic
+     - met, integ1 extracted
    * - Logic: mismatches of the self-checking bench around the model
      - at most 0
      - 0
@@ -313,21 +315,35 @@ The figures below come from the CI run of `.ci/run` on 2026-12-20 at commit 2f3b
      -  
      - tt
      - model
-     - met on the schematic
+     - met, integ1 extracted
+   * - Model against transistors: leak of each integrator's step, same held samples, largest difference
+     - at most 60
+     - 42.12
+     - %
+     - ss
+     - model against transistors, extracted integ1
+     - met, integ1 extracted
+   * - Model against transistors: OTA gain with each output 0.4 V from its common mode, against the held transfer
+     - at most 40
+     - 25.855
+     - %
+     - ss
+     - model against transistors, extracted integ1
+     - met, integ1 extracted
    * - Transistors: SNDR of integ1's held input samples, -1 dBFS at 6 kHz
      - at least 95
-     - 96.841
+     - 96.851
      - dB
      - ss
      - transistors, extracted integ1
-     - met on the schematic
+     - met, integ1 extracted
    * - Transistors: largest distance of an OTA output from VCM after reset, -1 dBFS at 6 kHz
      - at most 0.4
      - 0.66778
      - V
      - ff
      - transistors, extracted integ1
-     - missed on the schematic
+     - missed, integ1 extracted
    * - Transistors: OTA 1 differential-loop phase margin, sampling phase
      - at least 55
      - 78.538

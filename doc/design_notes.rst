@@ -397,7 +397,9 @@ asymmetry of the extracted integ1, was not run (it would take a record at ``relt
 which comes from the OTAs' finite gain. The model therefore lacks no circuit term that
 this record resolves, and no term was added to it. ``mod`` keeps ``reltol`` = 3e-4,
 whose figure lies 0.51% of an LSB from the tighter one, within a quarter of its margin
-(0.69%). Device bypass at the same ``reltol`` read 1.663% and saved under 6% of the
+(0.69%). The same record run as the ``mod`` command bench, whose netlist lists the
+blocks in another order, read 1.078% (0.043% over 48 cycles), which again shows the
+solver's share. Device bypass at the same ``reltol`` read 1.663% and saved under 6% of the
 CPU time on this record, so it is not used in ``mod``.
 
 5. Model
@@ -440,3 +442,23 @@ unbalanced n0 - n1 + n2 and read 76.4 dB against 82.2 dB with the exact trims. E
 trim now carries a prior of 64 codes rms, the fit stays within the pins by trying
 every set of held trims, and the codes are picked among the floors and ceilings by the
 same cost (``tests/test_trim.py``).
+
+5.4 Model's OTA terms against the transistors
+---------------------------------------------
+
+On the same held samples, references and codes, the model's one-step fit shows leaks of
+119.6 and 177.6 ppm a cycle at tt, against 97.3 and 184.8 ppm in the circuit (``mod``,
+CI run of cb01ab3), and 129.3 against 91.0 ppm for integrator 1 at ss. The model's leak
+is Cs/(A Ci) with the gain A from the held DC transfer at the common mode, so it puts
+OTA 1's gain in the loop up to 30% low. Halving a gain in the model doubles its leak,
+which ``model_steps`` catches at every corner.
+
+The OTA's saturation cannot be seen in the ``mod`` record. x1 stays within 0.22 V a
+side of VCM there, and halving vsat in the model moved its held-input gain by 0.003%
+and its leak by 6 ppm, less than the circuit's own step noise (11 to 27 uV rms). The
+tanh with vsat taken from the clip levels is therefore checked against the held
+transfer of the same corner, with each output 0.4 V from its common mode. There the
+transistors give 3590 at tt and the model 2745, 24% less, because the folded cascode
+keeps its gain closer to the rails than a tanh does. The model errs on the side of less
+gain, so its SNDR figures are not flattered, and ``model_transfer`` fails where the gain
+or vsat is halved.

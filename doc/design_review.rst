@@ -11,10 +11,12 @@ MASH 2-0 Modulator: Review
 
 The plan was reviewed before any block was designed, and a second reading added
 cases C1 to C3. The first landing of the circuit was reviewed in turn (R15 to R21), and
-a second reader corrected that plan (F1 to F5). Each finding that held is listed in the
+a second reader corrected that plan (F1 to F5). The model, the agreement and the cost of
+sign-off were reviewed after the third landing (R22 and R25 to R27, R26 and R29 for the
+budget). Each finding that held is listed in the
 table below with the test or run that covers it. The status column gives what the last
 run of that test or bench showed: the unit tests, and the CI run of ``.ci/run`` on
-2026-12-20 at commit 2f3b180, in which every bench that holds integ1 simulates its
+2026-12-21 at commit cb01ab3, in which every bench that holds integ1 simulates its
 extracted layout.
 A miss stays listed as a miss.
 
@@ -39,7 +41,7 @@ A miss stays listed as a miss.
        plates first.
      - ``tests/test_residue.py`` (under 0.5% with the fix, over 5% nominal), then
        ``mod`` at tt, ss and ff.
-     - Test passes. ``mod``: 1.25% at tt, 1.15% at ss, 0.86% at ff, met
+     - Test passes. ``mod``: 1.08% at tt, 0.82% at ss, 0.35% at ff, met
    * - R2
      - The CMFB control node and the OTA inputs have no DC path, so .op parks them
        and .ac reads a saturated amplifier.
@@ -66,7 +68,7 @@ A miss stays listed as a miss.
      - The whole circuit's rate is measured on ``mod``, and each whole-circuit bench
        gets ``minutes`` of twice its measured time.
      - Section 3 of ``doc/performance.rst`` records the rate and each bench's CPU time.
-     - 6 to 19 cycles a CPU-minute over the whole-circuit benches, ``conv`` 62.7 minutes against 115 allowed, CI wall time 84.4 minutes
+     - ``conv`` 71.1 minutes of wall time (62.5 CPU-minutes) against 115 allowed, every other run 29.8 minutes or less, CI wall time 95.3 minutes on a shared machine
    * - R5
      - The sum node attenuates the signal about 8 times but not a comparator's
        offset, so a 10 mV comparator moves the stage-1 thresholds by 9%.
@@ -97,7 +99,7 @@ A miss stays listed as a miss.
      - minor
      - Added to the budget and to ``mod.power_uw``.
      - ``power`` row at tt.
-     - 112.6 uW at tt, met
+     - 112.8 uW at tt, met
    * - R9
      - ``pfet_01v8`` 40/2 um needs 1.17 V of gate-source voltage at ss and -20 C, so
        the input pair cannot bias at VCMI = 0.6 V from 1.71 V.
@@ -111,7 +113,7 @@ A miss stays listed as a miss.
      - serious
      - Each OTA designed for 66 dB or more of loaded gain.
      - ``residue`` at tt, ss and ff beside ``ota1.gain_db`` and ``ota2.gain_db``.
-     - ``ota1.gain_db`` and ``ota2.gain_db`` 68.1 to 71.1 dB. Residue 1.25% at tt, 1.15% at ss, 0.86% at ff, met
+     - ``ota1.gain_db`` and ``ota2.gain_db`` 68.1 to 71.1 dB. Residue 1.08% at tt, 0.82% at ss, 0.35% at ff, met
    * - R11
      - The agreement row with the model's noise on misses 5% in 41% of seeds.
      - serious
@@ -119,14 +121,14 @@ A miss stays listed as a miss.
        circuit's held samples, references and codes, from the circuit's states at the
        first scored cycle.
      - ``tests/test_agree.py``: the model against itself with Ci2 moved by 2% reads
-       1.96% at three noise seeds of the input. Then ``agree`` at tt, ss and ff.
-     - Tests pass. ``agree``: 0.13% at tt, 0.56% at ss, 0.04% at ff (limit 5%), met
+       1.96% at three noise seeds of the input. Then ``mod`` at tt, ss and ff.
+     - Tests pass. ``mod``: 0.13% at tt, 0.56% at ss, 0.04% at ff (limit 5%), met
    * - R12
      - 32 discarded cycles are shorter than a 200 us start-up.
      - moderate
      - 128 cycles discarded in a 1152-cycle record.
      - ``conv`` at tt.
-     - ``conv``: 83.3 dB at tt, met
+     - ``conv``: 83.5 dB at tt, met
    * - R13
      - A standard 1/2 um input gate has 166 kohm at ss and -20 C, and its tracking
        held the samples to 80 dB SNDR.
@@ -134,14 +136,14 @@ A miss stays listed as a miss.
      - LVT input gates sized for 95 dB of held-sample SNDR at ss and -20 C, and a
        project row at every corner.
      - ``sampling`` at tt, ss and ff (``sampling`` row, 95 dB).
-     - ``sampling``: 102.8 dB at tt, 96.8 dB at ss, 105.0 dB at ff, met
+     - ``sampling``: 102.9 dB at tt, 96.9 dB at ss, 105.1 dB at ff, met
    * - R14
      - A supply ramp under references that are already up forward-biases the PMOS
        switches' wells.
      - minor
      - Every source ramps with the supply, and the clock starts after the ramp.
      - ``startup`` at tt, ss and ff.
-     - ``startup``: 20.0 us at tt, 27.9 us at ss, 20.3 us at ff, met
+     - ``startup``: 19.9 us at tt, 27.7 us at ss, 20.3 us at ff, met
    * - C1
      - Each OTA's loop is faster in ph1, where Cs1 is off its input, so a margin of
        56 degrees in ph2 can be 45 degrees in ph1.
@@ -176,7 +178,7 @@ A miss stays listed as a miss.
        fails.
      - ``tests/test_read_instants.py`` (a planted step after the ph1 fall is not read,
        a late read fails), then ``sampling`` at tt, ss and ff.
-     - Tests pass. ``sampling``: 102.8 dB at tt, 96.8 dB at ss, 105.0 dB at ff, met
+     - Tests pass. ``sampling``: 102.9 dB at tt, 96.9 dB at ss, 105.1 dB at ff, met
    * - R16
      - The residue at tt was a slow drift of x2, and at ff integ1 moved 1.0% less
        charge per volt than c1 = 1/2.
@@ -186,8 +188,8 @@ A miss stays listed as a miss.
        by 1.42% between tt and ff. ``mod`` prints the one-step fit.
      - ``tests/test_read_instants.py`` (0.5 ns of read skew moves the figure, planted
        gain errors of either sign are found), ``mod`` at tt, ss and ff.
-     - Tests pass. Fitted held-input gain error -0.019% at tt, -0.024% at ss, -0.024% at
-       ff. Residue 1.25%, 1.15% and 0.86%, met
+     - Tests pass. Fitted held-input gain error -0.026% at tt, -0.029% at ss, -0.028% at
+       ff. Residue 1.08%, 0.82% and 0.35%, met
    * - R17
      - The noise estimate referred OTA 1's noise through a gain of about 3.3.
      - serious
@@ -204,7 +206,7 @@ A miss stays listed as a miss.
      - Preamplified comparators, matched reference switches, start-up read 10 ns
        before each ph1e and ph2e fall.
      - ``startup`` at tt, ss and ff, an integ2 deck with and without flash3, ``swing``.
-     - ``startup`` 20.0 to 27.9 us, met. x2 stays within 0.73 to 1.06 V at -1 dBFS
+     - ``startup`` 19.9 to 27.7 us, met. x2 stays within 0.73 to 1.06 V at -1 dBFS
        over tt, ss and ff. x1 is covered by F5
    * - R19
      - The OTA and noise benches loaded the OTAs with stale copies of the network.
@@ -258,10 +260,83 @@ A miss stays listed as a miss.
      - No bench's ``minutes`` reaches 120. The mismatch residue and the crossed corners
        are make targets recorded in ``doc/corners.rst``.
      - The CI run's bench times in ``doc/performance.rst``.
-     - ``conv`` took 62.7 minutes of its 115, every other run 28.2 minutes or less, and the CI run 84.4 minutes
+     - ``conv`` took 71.1 minutes of its 115, every other run 29.8 minutes or less, and the CI run 95.3 minutes on a shared machine
    * - F5
      - The DAC step at each ph2 start takes x1 outside VCM +- 0.4 V at -1 dBFS.
      - moderate
      - Project row ``swing``, every OTA output within VCM +- 0.4 V after reset.
      - ``swing`` at tt, ss and ff.
      - ``swing``: 0.62 V at tt, 0.66 V at ss, 0.67 V at ff, a miss listed in ``signoff/pending``. Three attempts are recorded in ``doc/design_notes.rst``, section 4.6
+   * - R22
+     - The agreement row follows c1 c2 and little else. OTA gain halved in the model
+       moves it 0.14% and vsat halved 0.009%, so no check ties the model's OTA terms to
+       the transistors.
+     - serious
+     - ``mod`` prints, for the circuit and for the model on the same held samples, the
+       one-step fit of each integrator (gain on its input, gain on the DAC term, leak)
+       and the residue against the same ideal rebuild. Project row ``model_steps``
+       bounds the difference of the two leaks at 60% of the circuit's, and project row
+       ``model_transfer`` bounds the error of the model's OTA gain with each output
+       0.4 V from its common mode, against the held transfer of the same corner, at
+       40%.
+     - ``tests/test_agree.py``: gain1 or gain2 halved reads about 100% on
+       ``model_steps``, and gain halved (50%) or vsat halved (100%) fails
+       ``model_transfer``. Then ``mod`` at tt, ss and ff.
+     - Tests pass. ``mod``: leaks (model against circuit) 119.6 against 97.3 ppm and 177.6
+       against 184.8 ppm at tt, 129.3 against 91.0 and 194.9 against 159.6 at ss, 113.6
+       against 97.5 and 168.9 against 186.7 at ff, so ``model_steps`` reads 22.9%, 42.1%
+       and 16.5% (limit 60%). ``model_transfer`` reads 24.2%, 25.9% and 19.9% (limit 40%),
+       the model's tanh giving less gain at 0.4 V than the transistors. Met
+   * - R25
+     - The residue grows about as the square of the scored length while the one-step
+       error of x2 stays flat, and the model's integrators read far less.
+     - moderate
+     - The source was found in the records (design notes, section 4.8). Most of the
+       one-offset figure is a constant charge lost by the solver each cycle, acting as
+       an offset at integrator 2's input, and with a second fitted offset the rest
+       equals the model's own residue on the same samples, so no term was added to the
+       model. ``mod`` prints the residue over the first 48 cycles and with two offsets.
+     - ``mod`` at tt over 48 and 144 cycles at ``reltol`` = 3e-4 and 1e-4, and the
+       model's residue on the same held samples.
+     - 0.108% and 1.254% at 3e-4, 0.045% and 0.746% at 1e-4 (copies of the deck). With two
+       offsets 0.333% and 0.208%, the model 0.208%. The CI run's ``mod`` at tt read
+       0.043% and 1.078%, with two offsets 0.355%
+   * - R26
+     - CI cost about 550 CPU-minutes and 81 to 86 minutes of wall time, and ``agree``
+       ran the ``mod`` deck again at every corner.
+     - serious
+     - ``mod`` is one command bench a corner that prints the residue, the power and the
+       agreement. Settings are chosen per bench by the quarter-margin rule and recorded
+       in ``doc/performance.rst``, the model's records run in Verilator, ``sampling``
+       runs with KLU and bypass, ``startup`` with bypass and a looser ``reltol``, and
+       the drawn block's configuration runs beside the modulator's.
+     - A whole CI run on eight cores with each bench's CPU time recorded
+       (``doc/performance.rst``, section 5).
+     - Not met. About 375 CPU-minutes at uncontended rates against 516 before, but the CI
+       run of cb01ab3 took 95.3 minutes on a machine shared with other runs, and an
+       idle machine is expected to take 65 to 70, above the 60-minute aim, because
+       ``conv`` alone takes 58 to 63 minutes and starts after the model's runs
+   * - R27
+     - The residue misses over mismatch come from OTA 2's offset, which the loop
+       absorbs and a rebuild with one fitted offset cannot.
+     - minor
+     - The locked row keeps its one fitted offset. ``mod`` also prints the figure with
+       a second offset at integrator 2's input, so ``make mismatch`` prints both, and
+       the pending line gives the analysis.
+     - ``make mismatch``, recorded in ``doc/corners.rst``;
+       ``tests/test_residue.py`` (a planted offset at integrator 2 of either sign is
+       found, and none where none is planted).
+     - Tests pass. ``make mismatch`` was not rerun with the new figure; the two-offset
+       refit of its records of 2f3b180 read 0.42 to 1.69% (design notes, section 4.7),
+       and the one-offset row stays listed
+   * - R29
+     - The first CPU budget assumed speed-ups that nothing had measured, and ``conv``
+       started late.
+     - serious
+     - Each lever is measured on its own record and recorded with its profile before
+       and after. ``conv`` is listed first among the benches.
+     - A whole CI run with each bench's CPU time logged against the architecture's
+       section 6.
+     - Levers and profiles recorded in ``doc/performance.rst``. Listing ``conv`` first
+       did not move its start, because ``signoff run`` starts runs in the order of the
+       locked rows

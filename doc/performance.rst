@@ -10,127 +10,310 @@ MASH 2-0 Modulator: Simulation Cost
 ==========
 
 Every time below was measured on one machine, an Intel Xeon Processor at 2.00 GHz
-(as ``/proc/cpuinfo`` names it) with 8 virtual cores and 23 GiB of memory, under KVM.
-Each ngspice run uses one thread. Times read while other runs shared the machine are
-marked as such, because a loaded machine gave 55 to 90% of a core to each run.
+(as ``/proc/cpuinfo`` names it) with 8 virtual cores, one thread a core, and 23 GiB of
+memory, under KVM. Each ngspice run uses one thread. CPU times are the user time of
+the run. Runs that shared the machine with other runs are marked as loaded, because a
+loaded machine stretched the CPU time of the same work by up to 1.7 times, so a lever
+is judged on its iteration and time-point counts and on runs made side by side.
 
 2. Whole-circuit rate
 =====================
 
 The whole circuit holds about 590 MOSFETs, 330 of them in the ten comparators with
-their preamplifiers, and every bench that holds integ1 simulates its extracted
-netlist, which costs about a fifth more than its schematic. The solver settings of the
-whole-circuit decks were chosen on ``mod`` records of 12 to 60 cycles at tt.
+their preamplifiers, and every bench that holds integ1 simulates its netlist extracted
+from the layout. A cycle of the modulator has about 110 accepted time points at the
+default ``reltol``, 85 of them within 35 ns of the two clock edges, where the phases,
+the switches and the comparators change one after another. The rest of the cycle is
+the settling of the OTAs. Device load takes 70 to 80% of the time of every
+whole-circuit run, and no setting moved the number of Newton iterations a time point
+much below five.
 
-.. list-table:: Solver settings against the rate (schematic, tt)
+3. Profiles before and after
+============================
+
+The table below gives each bench's profile at tt from ``rusage all`` in a copy of its
+deck, with the record named. Before is the tree of commit 5cc7b53 and after is commit
+cb01ab3. Figures marked loaded shared the machine with four to eight other runs.
+
+.. list-table:: Profiles at tt (iterations and time points a cycle)
    :header-rows: 1
 
-   * - Settings
-     - Effect
-   * - gear, 20 ns step cap
-     - 1980 iterations a cycle
-   * - trapezoidal, 100 ns step cap, KLU
-     - about 1000 iterations a cycle, twice as fast
-   * - ``bypass`` = 1
-     - 1.2 times faster, residue of a 60-cycle record 3.07% instead of 0.82%
-   * - ``reltol`` = 3e-4
-     - twice as slow, residue 0.11% instead of 0.82%
-   * - ``reltol`` = 3e-3, or ``trtol`` = 10 with ``reltol`` = 1.5e-3
-     - x2 ran to the rails, not usable
-   * - ``trtol``, ``abstol``, ``itl4``, ``xmu``, extra comparator capacitance
-     - no real change in iterations
+   * - Bench, record
+     - Setting
+     - Iterations
+     - Time points
+     - Rejected
+     - Load share
+     - CPU
+   * - ``conv``, 40 cycles
+     - trap, KLU, ``bypass`` = 1 (before and after)
+     - 808
+     - 150
+     - 24%
+     - 73%
+     - 117 s (2.9 s a cycle)
+   * - ``conv``, 40 cycles
+     - the same with ``reltol`` = 2e-3 (not used)
+     - 589
+     - 95
+     - 14%
+     - 75%
+     - 172 s against 200 s, loaded side by side
+   * - ``mod``, 160 cycles
+     - trap, KLU, ``reltol`` = 3e-4 (before and after)
+     - 1836
+     - 395
+     - 29%
+     - 78%
+     - 1354 s, loaded
+   * - ``mod``, 160 cycles
+     - the same with ``bypass`` = 1 (not used)
+     - 1832
+     - 396
+     - 29%
+     - 74%
+     - 1283 s, loaded
+   * - ``mod``, 160 cycles
+     - ``reltol`` = 1e-4 (reference)
+     - 2578
+     - 642
+     - 29%
+     - 76%
+     - 1892 s, loaded
+   * - ``startup``, 40 cycles
+     - trap, KLU (before)
+     - 740
+     - 138
+     - 23%
+     - 79%
+     - 143 s
+   * - ``startup``, 160 cycles
+     - ``bypass`` = 1
+     - 760
+     - 146
+     - 24%
+     - 73%
+     - 441 s, loaded
+   * - ``startup``, 160 cycles
+     - ``bypass`` = 1, ``reltol`` = 2e-3 (after)
+     - 512
+     - 90
+     - 13%
+     - 74%
+     - 311 s, loaded
+   * - ``swing``, 100 cycles
+     - trap, KLU (before and after)
+     - 829
+     - 156
+     - 24%
+     - 79%
+     - 511 s, loaded
+   * - ``swing``, 100 cycles
+     - ``bypass`` = 1, ``reltol`` = 2e-3 (not used)
+     - 544
+     - 94
+     - 14%
+     - 75%
+     - 268 s, loaded
+   * - ``sampling``, 40 cycles
+     - gear, ``reltol`` = 1e-4, ``vntol`` = 1e-7, ``abstol`` = 1e-13 (before)
+     - 3184
+     - 833
+     - 29%
+     - 68%
+     - 174 s
+   * - ``sampling``, 266 cycles
+     - the same tolerances with trap, KLU and ``bypass`` = 1 (after)
+     - see section 4
+     -
+     -
+     -
+     - 664 s against 1167 s at tt, loaded side by side
 
-``mod`` runs at ``reltol`` = 3e-4 because its residue needs it, ``conv`` with
-``bypass`` = 1 because its SNDR does not resolve the difference, and ``startup`` and
-``swing`` at the defaults.
+The other benches are not clocked records, and their whole runs were profiled.
+``thresholds`` took 407 s at tt for 144378 iterations, 70% in load, in 40 short
+transients. ``ota2`` at tt and 85 C took 222 s, 78% of it in its 40 us settling
+transient (2.9 Newton iterations a time point, 3% rejected). ``noise`` at tt and 85 C
+took 89 s, 80% of it in its settling transient. Their settings are unchanged.
 
-3. Bench times
+The model bench was profiled by its parts at tt. The parameter runs took about 2
+minutes (the whole netlist held static 21 s, of which 10 s in the expansion of its
+136564 lines, the two OTA transfers 4 and 5 s, the noise estimate 52 s), and the five
+records of 65536 samples 59 to 82 s in Icarus. The records now run in Verilator, built
+once a run in about 12 s and then 0.8 to 0.9 s a record, and the static netlist run
+takes 2567 iterations instead of 3375, because it skips one operating point it did
+not need. A run took 152 s instead of 208 s at tt and 124 to 137 s instead of 207 to
+214 s at ff samples 2 and 6 (side by side). The parameters and all five records are
+bit-identical to those of Icarus at tt, ss and ff and at ff samples 2 and 6.
+
+4. Settings and their figures
+=============================
+
+A setting or record is accepted where the same record at the tighter setting moves the
+figure by less than a quarter of its margin to the limit. The table gives both figures
+of each lever that was measured.
+
+.. list-table:: Figures at the tighter and the looser setting
+   :header-rows: 1
+
+   * - Bench, corner
+     - Tighter setting, figure
+     - Looser setting, figure
+     - Quarter of the margin
+     - Taken
+   * - ``mod`` residue, tt, 144 cycles
+     - ``reltol`` = 1e-4, 0.746%
+     - ``reltol`` = 3e-4, 1.254%
+     - 0.69%
+     - yes, as before
+   * - ``mod`` residue, tt, 144 cycles
+     - ``reltol`` = 3e-4, 1.254%
+     - with ``bypass`` = 1, 1.663%
+     - 0.69%
+     - no, it saved 5% of the CPU time
+   * - ``startup``, tt, ss, ff
+     - trap, 20.03, 27.87 and 20.3 us (CI run of 2f3b180)
+     - ``bypass`` = 1, ``reltol`` = 2e-3, 19.88, 27.71 and 20.31 us (CI run of cb01ab3)
+     - 43 us
+     - yes
+   * - ``swing``, tt
+     - trap, 0.618 V
+     - ``bypass`` = 1, ``reltol`` = 2e-3, 0.745 V
+     - the row is not met
+     - no
+   * - ``sampling``, tt, ss, ff
+     - gear, 102.84, 96.841 and 105.05 dB
+     - trap, KLU, ``bypass`` = 1, 102.89, 96.851 and 105.14 dB
+     - 0.46 dB at ss
+     - yes
+   * - ``conv``, tt
+     - ``reltol`` = 1e-3, 79.53 dB
+     - ``reltol`` = 2e-3, 73.40 dB, 3 undecided codes
+     - 2.4 dB
+     - no
+
+The ``conv`` pair was run with a trial comparator whose output latch had 13 devices
+instead of 16. It read 79.53 dB against 83.49 dB for the committed comparator at the
+same setting (CI run of 2f3b180), and it is not part of the design. The ``startup``
+setting was shown at tt before the CI run, and its figures at ss and ff come from the
+CI run.
+
+5. Bench times
 ==============
 
 The times below are the wall times of each run in the CI run of ``.ci/run`` on
-2026-12-20 at commit 2f3b180, read from the first and last files of each run folder.
-CI started at most eight runs at once and nothing else ran on the machine, so the wall
-time is within a few percent of the CPU time. Each bench that holds integ1 simulates
-the extracted netlist.
+2026-12-21 at commit cb01ab3, read from the first and last files of each run folder.
+For its first 35 minutes that run shared the machine with up to six simulations of
+design work outside CI, so 14 to 16 runs took turns on the eight cores, and the times
+of the runs that started then (the model, mod, startup, the OTA benches and integ1's
+configuration) are up to 1.7 times their CPU time. The column before gives the CI run
+of 2f3b180, in which the machine ran CI alone.
 
-.. list-table:: Time per run, CI run
+.. list-table:: Wall time per run, CI runs
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Minutes each
-     - ``minutes`` allowed
-   * - ``conv`` (1160 cycles)
+     - Before, minutes
+     - After, minutes
+     - ``minutes``
+   * - ``conv``
      - tt
      - 62.7
+     - 71.1, loaded (62.5 CPU-minutes)
      - 115
-   * - ``mod`` (160 cycles, ``reltol`` = 3e-4)
+   * - ``mod`` (with the agreement)
      - tt, ss, ff
-     - 23.9 to 28.2
-     - 90
-   * - ``sampling`` (266 cycles, ``reltol`` = 1e-4)
+     - 23.9 to 28.2, and ``agree`` 19.7 to 23.2
+     - 24.9 to 29.8, loaded
+     - 60
+   * - ``sampling``
      - tt, ss, ff
      - 24.9 to 27.5
-     - 90
-   * - ``agree`` (the ``mod`` deck, the parameter runs and the model's integrators)
-     - tt, ss, ff
-     - 19.7 to 23.2
-     - 90
-   * - ``startup`` (160 cycles)
+     - 15.7 to 17.1
+     - 40
+   * - ``startup``
      - tt, ss, ff
      - 11.0 to 12.4
-     - 40
-   * - ``swing`` (100 cycles)
+     - 7.2 to 7.3, loaded
+     - 15
+   * - ``swing``
      - tt, ss, ff
      - 7.9 to 9.2
-     - 30
+     - 9.9 to 10.7
+     - 20
    * - ``thresholds``
      - tt, ss, ff
      - 8.8 to 9.0
-     - 30 (default)
-   * - ``flow`` (OpenROAD, one thread)
-     - once
-     - 8.7
-     - 30 (default)
-   * - ``ota2`` (two temperatures)
-     - tt, ss, ff
+     - 8.0 to 9.5
+     - 20
+   * - ``ota2``
+     - two temperatures at tt, ss, ff
      - 4.1 to 10.0
-     - 30 (default)
-   * - ``model`` (parameter runs, five records of 65536 samples, trim fits)
+     - 4.9 to 14.4, loaded
+     - 20
+   * - ``model``
      - tt, and 8 samples at tt, ss and ff
      - 3.0 to 3.7
-     - 20
-   * - ``ota1`` (two temperatures)
-     - tt, ss, ff
+     - 3.0 to 7.6, loaded (2.1 to 2.5 CPU-minutes side by side, section 3)
+     - 10
+   * - ``ota1``
+     - two temperatures at tt, ss, ff
      - 1.8 to 2.2
-     - 30 (default)
-   * - ``noise`` (85 C)
+     - 2.0 to 2.7, loaded
+     - 5
+   * - ``noise``
      - tt, ss, ff
      - 1.9 to 2.0
-     - 30 (default)
-   * - ``comp``, ``clkgen``, ``bias``, ``fsum``, ``logic``, ``reset``
-     - 8 samples, tt, ss, ff, or once
+     - 2.2 to 2.8
+     - 5
+   * - ``integ1`` (its own configuration)
+     - two temperatures at tt, ss, ff
+     - 3.0 to 3.3
+     - 5.1 to 14.0, loaded
+     - 30
+   * - ``comp``, ``clkgen``, ``bias``, ``fsum``
+     - 8 samples, or tt, ss, ff
      - 0.4 or less
-     - 30 (default)
+     - 0.3 or less
+     - 2
 
-The whole circuit ran at 6 to 7 cycles a CPU-minute in ``mod`` (``reltol`` = 3e-4), 11
-to 13 in ``swing`` (a -1 dBFS tone), 13 to 15 in ``startup`` and 18.5 in ``conv``
-(``bypass`` = 1). The ``minutes`` of each whole-circuit bench is about twice the slowest
-run seen on this machine, which was 43 to 44 minutes for ``mod`` and ``sampling`` and 20
-for ``startup`` while the machine was shared. Twice the 75.5 minutes that ``conv`` took
-in an earlier CI run does not fit under CI's 120-minute stop, so ``conv`` has 115. A
-model run spends about 2 minutes on its parameter runs (the whole netlist held static,
-the two OTA transfers and the noise estimate) and about 75 s on its five Icarus records.
+``signoff run`` starts the runs in the order of the rows of the locked limits, not in
+the order of the benches in ``signoff/mash.toml``, so the model's 25 runs went first
+and ``conv`` started 17.9 minutes into the run, after them and beside ``mod``.
+Listing ``conv`` first among the benches did not move it. On a machine that runs CI
+alone the model's runs take about 7 minutes on eight cores, so ``conv`` starts about
+then.
 
-4. Sign-off run
+6. Sign-off run
 ===============
 
-The CI run of ``.ci/run`` on a fresh clone with an empty HOME, on 2026-12-20 at commit
-2f3b180, took 5062 s of wall time (84.4 minutes). ``signoff run signoff/integ1.toml``
-took about 5 minutes of it (the ``integ1`` bench 278 s, DRC 11 s, LVS and extraction 3 s
-each, the planted layout fault 4 s). In ``signoff run signoff/mash.toml`` the rows took
-4366 s, with ``conv`` as the long pole from minute 15 to minute 78, and the three
-planted faults 376 s (the OTA fault reruns ``ota1`` at six conditions, the Cs2 fault
-one ``model`` run, the logic fault one ``logic`` run). The 4-sample residue run and the
-crossed corners are make targets outside CI, and their records are in
-``doc/corners.rst``.
+The CI run of ``.ci/run`` on a fresh clone with an empty HOME, on 2026-12-21 at commit
+cb01ab3, took 95.3 minutes of wall time, and it failed. ``signoff run
+signoff/integ1.toml`` passed in 26.7 minutes beside the modulator's run.
+``signoff run signoff/mash.toml`` ran every bench and the three planted faults (369 s,
+all caught), and every row but the swing row (pending) and the three rows of the
+routed logic was met. The flow had stopped at its floorplan, because ``make check``
+then ran the unit tests and the sign-off with ``-j 2`` and the flow's own make
+inherited the jobs, under which the stock flow's stages race. ``make check`` runs them
+one after the other again, and ``flow/run.sh`` clears the caller's make flags. The
+flow bench alone then ran under ``make -j 2`` on commit dd6d08f, as section 7 records.
+
+The run is not a measure of the budget. It shared the machine with other simulations
+for its first 35 minutes, and ``conv`` started at minute 17.9, after the model's runs.
+On an idle machine the model's 25 runs take about 7 minutes on eight cores and ``conv``
+58 to 63 minutes, so a whole run is expected to take 65 to 70 minutes, above the
+60-minute aim. At the uncontended rates of section 3 the runs add up to about 375
+CPU-minutes, against about 516 before: ``mod`` with the agreement about 75, ``conv``
+60, the model 58, ``sampling`` 33, ``thresholds`` 27, ``swing`` 26, ``ota2`` 21, the
+integ1 configuration 20, the planted faults 16, ``startup`` 16, the flow 9 and the rest
+about 15.
+
+7. Flow rerun
+=============
+
+The flow bench was run alone with ``make -j 2 bench BENCH=flow CORNER=tt`` on a fresh
+clone of commit dd6d08f, so that the caller's make passed its jobs down as it had in
+the failed run. The flow completed with a worst setup slack of 776.22 ns, a worst hold
+slack of 0.15 ns and no violation, the figures of the CI run of 2f3b180, in about 9
+minutes.

@@ -24,41 +24,45 @@ vrefp, vrefn ──► ladder ──taps──► quant2, flash3      clk ──
 
 <!-- results: written by scripts/readme_results.py -->
 The table below is copied from the `spec/table.md` files of the CI run of `.ci/run` on
-2026-12-20 at commit 2f3b180 (`signoff run signoff/mash.toml` and `signoff run
-signoff/integ1.toml`). The benches that hold integ1 (sampling, mod, conv, startup,
-swing, noise, agree, the model's parameter runs and the integ1 gain bench) simulate its
-netlist extracted from the drawn layout, with every other block on its schematic, and
-the other benches simulate schematics only. A row's Where column names the corner and
-conditions of its worst value, and its Status says "on the schematic" wherever any block
-of the bench was simulated from its schematic. Rows that are not met are listed, with
-their reasons, in `signoff/pending`.
+2026-12-21 at commit cb01ab3 (`signoff run signoff/mash.toml` and `signoff run
+signoff/integ1.toml`), with the three rows of the routed logic from `make -j 2 bench
+BENCH=flow` on commit dd6d08f, because the flow stopped in that CI run. The benches that
+hold integ1 (sampling, mod, conv, startup, swing, noise, the model's parameter runs and
+the integ1 gain bench) simulate its netlist extracted from the drawn layout, with every
+other block on its schematic, and the other benches simulate schematics only. A row's
+Where column names the corner and conditions of its worst value, and its Status says
+which block was extracted, or "on the schematic" where every block of the bench was
+simulated from its schematic. Rows that are not met are listed, with their reasons, in
+`signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Model: SNDR at -3 dBFS and 1 kHz after trim, worst corner and mismatch sample | at least 76 | 80.148 | dB | ff sample 6 | 80.148 | 82.097 | met on the schematic |
-| Model: SNDR with an ideal analog NTF less trimmed SNDR | at most 3 | 0.71725 | dB | ff sample 7 | -0.6656 | 0.71725 | met on the schematic |
-| Model: SNDR at -3 dBFS less SNDR at -1 dBFS, both after trim | at most 2 | -0.43077 | dB | ss sample 7 | -2.0425 | -0.43077 | met on the schematic |
-| Model: SNDR at -3 dBFS and 1 kHz after trim, typical, nominal capacitors | at least 80 | 81.573 | dB | tt | 81.573 | 81.573 | met on the schematic (stretch) |
-| Model against transistors: rms of the second integrator's output, same samples | at most 5 | 0.55968 | % | ss | 0.040046 | 0.55968 | met on the schematic |
-| Transistors: second integrator's output against the ideal residue, rms, in stage-1 LSB | at most 4 | 1.2539 | % of LSB | tt | 0.86173 | 1.2539 | met on the schematic |
-| Transistors: SNDR of the combined output, 1024 coherent samples, typical | at least 70 | 83.487 | dB | tt | 83.487 | 83.487 | met on the schematic |
-| Transistors: power from supply, references and bias, ladder currents included | at most 160 | 112.83 | uW | tt | 112.83 | 112.83 | met on the schematic |
-| Transistors: both OTA output common modes within 50 mV of VCM after a supply ramp | at most 200 | 27.87 | us | ss | 20.032 | 27.87 | met on the schematic |
+| Model: SNDR at -3 dBFS and 1 kHz after trim, worst corner and mismatch sample | at least 76 | 80.148 | dB | ff sample 6 | 80.148 | 82.097 | met, integ1 extracted |
+| Model: SNDR with an ideal analog NTF less trimmed SNDR | at most 3 | 0.71725 | dB | ff sample 7 | -0.6656 | 0.71725 | met, integ1 extracted |
+| Model: SNDR at -3 dBFS less SNDR at -1 dBFS, both after trim | at most 2 | -0.43077 | dB | ss sample 7 | -2.0425 | -0.43077 | met, integ1 extracted |
+| Model: SNDR at -3 dBFS and 1 kHz after trim, typical, nominal capacitors | at least 80 | 81.573 | dB | tt | 81.573 | 81.573 | met, integ1 extracted (stretch) |
+| Model against transistors: rms of the second integrator's output, same samples | at most 5 | 0.55968 | % | ss | 0.040046 | 0.55968 | met, integ1 extracted |
+| Transistors: second integrator's output against the ideal residue, rms, in stage-1 LSB | at most 4 | 1.0777 | % of LSB | tt | 0.35302 | 1.0777 | met, integ1 extracted |
+| Transistors: SNDR of the combined output, 1024 coherent samples, typical | at least 70 | 83.487 | dB | tt | 83.487 | 83.487 | met, integ1 extracted |
+| Transistors: power from supply, references and bias, ladder currents included | at most 160 | 112.83 | uW | tt | 112.83 | 112.83 | met, integ1 extracted |
+| Transistors: both OTA output common modes within 50 mV of VCM after a supply ramp | at most 200 | 27.711 | us | ss | 19.877 | 27.711 | met, integ1 extracted |
 | Transistors: OTA 1 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 68.071 | dB | ss temp=85 | 68.071 | 71.067 | met on the schematic |
 | Transistors: OTA 1 differential-loop phase margin, integrating phase | at least 55 | 80.792 | deg | ff temp=-20 | 80.792 | 84.303 | met on the schematic |
 | Transistors: OTA 1 common-mode-loop phase margin | at least 55 | 95.754 | deg | ss temp=-20 | 95.754 | 99.283 | met on the schematic |
 | Transistors: OTA 2 loaded DC gain, each output 0.4 V from its common mode | at least 60 | 68.105 | dB | ss temp=85 | 68.105 | 71.07 | met on the schematic |
 | Transistors: OTA 2 differential-loop phase margin, integrating phase | at least 55 | 86.358 | deg | ff temp=-20 | 86.358 | 87.413 | met on the schematic |
 | Transistors: OTA 2 common-mode-loop phase margin | at least 55 | 85.326 | deg | ss temp=-20 | 85.326 | 88.448 | met on the schematic |
-| Estimate from the OTAs' .noise and kT/C: input-referred noise, 20 Hz to 8 kHz, 85 C | at most 40 | 37.318 | uVrms | ff temp=85 | 32.847 | 37.318 | met on the schematic |
+| Estimate from the OTAs' .noise and kT/C: input-referred noise, 20 Hz to 8 kHz, 85 C | at most 40 | 37.318 | uVrms | ff temp=85 | 32.847 | 37.318 | met, integ1 extracted |
 | Logic: mismatches of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic: outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic: worst setup slack of the routed block, slow and fast corners, 5% derate | at least 0 | 776.22 | ns | tt | 776.22 | 776.22 | met |
 | Logic: worst hold slack of the routed block, slow and fast corners, 5% derate | at least 0 | 0.15 | ns | tt | 0.15 | 0.15 | met |
 | Logic: routing, DRC and antenna violations of the routed block | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Model: trims that the fit holds at a pin end, typical, nominal capacitors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Transistors: SNDR of integ1's held input samples, -1 dBFS at 6 kHz | at least 95 | 96.841 | dB | ss | 96.841 | 105.05 | met on the schematic |
-| Transistors: largest distance of an OTA output from VCM after reset, -1 dBFS at 6 kHz | at most 0.4 | 0.66778 | V | ff | 0.61826 | 0.66778 | missed on the schematic |
+| Model: trims that the fit holds at a pin end, typical, nominal capacitors | at most 0 | 0 |  | tt | 0 | 0 | met, integ1 extracted |
+| Model against transistors: leak of each integrator's step, same held samples, largest difference | at most 60 | 42.12 | % | ss | 16.536 | 42.12 | met, integ1 extracted |
+| Model against transistors: OTA gain with each output 0.4 V from its common mode, against the held transfer | at most 40 | 25.855 | % | ss | 19.949 | 25.855 | met, integ1 extracted |
+| Transistors: SNDR of integ1's held input samples, -1 dBFS at 6 kHz | at least 95 | 96.851 | dB | ss | 96.851 | 105.14 | met, integ1 extracted |
+| Transistors: largest distance of an OTA output from VCM after reset, -1 dBFS at 6 kHz | at most 0.4 | 0.66778 | V | ff | 0.61826 | 0.66778 | missed, integ1 extracted |
 | Transistors: OTA 1 differential-loop phase margin, sampling phase | at least 55 | 78.538 | deg | ff temp=-20 | 78.538 | 91.192 | met on the schematic |
 | Transistors: OTA 1 common-mode-loop phase margin, sampling phase | at least 55 | 100.03 | deg | tt temp=-20 | 100.03 | 106.51 | met on the schematic |
 | Transistors: OTA 2 differential-loop phase margin, sampling phase | at least 55 | 86.303 | deg | ff temp=-20 | 86.303 | 91.18 | met on the schematic |
