@@ -474,6 +474,18 @@ sweep of each OTA in its integrator network gives the centre gain and the clip l
 of the tanh, and the noise bench's estimate sets the model's input noise. The OTA and
 noise runs take the corner's devices without mismatch (design notes, section 5.2).
 
+The residue row is read on the ``mod`` record, a -3 dBFS tone at 2.5 kHz over 160
+cycles, of which the first 12 (the 8 of reset among them) are dropped and the next 144
+scored: x2 at each ph1e fall is compared, as an rms over those cycles, with lossless
+integrators that start from the circuit's own x1 and x2 and are fed by the voltage held
+on integ1's sampling units at that fall and by each stage-1 code times vrefp - vrefn read
+at the modulator's pins at the end of that cycle's ph2, with one input offset fitted by
+least squares. A rebuild from the sources' nominal 1.5 V in place of the pins' reference
+reads more, since the ladder's current lowers the reference across the sources' 20 ohm,
+and so does a longer record, since an offset at integrator 2's input leaves a ramp in
+x2 that one input offset cannot absorb: at tt the run named above read 0.043% over the
+first 48 scored cycles against 1.078% over all 144 (transistors, extracted integ1).
+
 5. Timing
 =========
 
