@@ -313,9 +313,9 @@ A miss stays listed as a miss.
      - A whole CI run on eight cores with each bench's CPU time recorded
        (``doc/performance.rst``, section 5).
      - Not met. About 375 CPU-minutes at uncontended rates against 516 before, but the CI
-       run of cb01ab3 took 95.3 minutes on a machine shared with other runs, and an
-       idle machine is expected to take 65 to 70, above the 60-minute aim, because
-       ``conv`` alone takes 58 to 63 minutes and starts after the model's runs
+       run of cb01ab3 took 95.3 minutes on a machine shared with other runs, and the
+       CI run of 66685cd, alone on the machine, 87.3 minutes against the goal of 45:
+       ``conv`` took 67.6 minutes from minute 9.9 and the planted faults 8.7 after it
    * - R27
      - The residue misses over mismatch come from OTA 2's offset, which the loop
        absorbs and a rebuild with one fitted offset cannot.
