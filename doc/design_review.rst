@@ -314,8 +314,8 @@ A miss stays listed as a miss.
        (``doc/performance.rst``, section 5).
      - Not met. About 375 CPU-minutes at uncontended rates against 516 before, but the CI
        run of cb01ab3 took 95.3 minutes on a machine shared with other runs, and the
-       CI run of 66685cd, alone on the machine, 87.3 minutes against the goal of 45:
-       ``conv`` took 67.6 minutes from minute 9.9 and the planted faults 8.7 after it
+       CI run of d73f76a, alone on the machine, 74.0 minutes against the goal of 45:
+       ``conv`` took 57.7 minutes from minute 8.8 and the planted faults 6.5 after it
    * - R27
      - The residue misses over mismatch come from OTA 2's offset, which the loop
        absorbs and a rebuild with one fitted offset cannot.

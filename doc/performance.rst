@@ -301,19 +301,19 @@ flow bench alone then ran under ``make -j 2`` on commit dd6d08f, as section 7 re
 
 The run is not a measure of the budget. It shared the machine with other simulations
 for its first 35 minutes, and ``conv`` started at minute 17.9, after the model's runs.
-The CI run of ``.ci/run`` on commit 66685cd, whose benches and settings are those of
-cb01ab3, ran on a fresh clone with an empty HOME on a machine that ran nothing else
-(Intel Xeon Processor @ 2.00 GHz, 8 vCPU). It ended green in 87.3 minutes of wall
-time, above the goal of 45 minutes in the architecture's section 6. ``signoff run
-signoff/mash.toml`` spent 77.6 minutes on its benches and then 8.7 minutes on the
-three planted faults, which start after the last bench. ``conv`` started at minute 9.9
-and took 67.6 minutes, against 58 to 63 alone, because it shared the eight cores at a
-load average of up to 10 in its first half hour. The wall times of all its runs add up
-to about 476 minutes. At the uncontended rates of section 3 the runs add up to about 375
-CPU-minutes, against about 516 before: ``mod`` with the agreement about 75, ``conv``
-60, the model 58, ``sampling`` 33, ``thresholds`` 27, ``swing`` 26, ``ota2`` 21, the
-integ1 configuration 20, the planted faults 16, ``startup`` 16, the flow 9 and the rest
-about 15.
+Two CI runs of ``.ci/run`` whose benches and settings are those of cb01ab3 then ran
+on fresh clones with an empty HOME, each on a machine that ran nothing else (Intel
+Xeon Processor @ 2.00 GHz, 8 vCPU), and both ended green. The run of d73f76a took 74.0
+minutes of wall time, above the goal of 45 minutes in the architecture's section 6:
+``signoff run signoff/mash.toml`` spent 66.6 minutes on its benches and then 6.5 minutes
+on the three planted faults, which start after the last bench, and ``conv`` took 57.7
+minutes from minute 8.8. The wall times of all its runs add up to about 417 minutes.
+The run of 66685cd took 87.3 minutes, with ``conv`` at 67.6 minutes and its runs 7 to
+17% longer than in the d73f76a run, for a cause that was not found. At the uncontended
+rates of section 3 the runs add up to about 375 CPU-minutes, against about 516 before:
+``mod`` with the agreement about 75, ``conv`` 60, the model 58, ``sampling`` 33,
+``thresholds`` 27, ``swing`` 26, ``ota2`` 21, the integ1 configuration 20, the planted
+faults 16, ``startup`` 16, the flow 9 and the rest about 15.
 
 7. Flow rerun
 =============
